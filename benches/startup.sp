@@ -1,0 +1,87 @@
+kilnwatch start-up from a supply ramp, whole circuit
+
+* ==============================================================================
+* startup.sp  --  whole front end from supply ramp to range code
+* ==============================================================================
+
+.include ../spice/kw_top.spice
+.include ../build/startup_lv_save.inc
+
+* Default tolerance for this long transient, a third of the CPU time of
+* reltol=1e-4. Its figures are times, currents and peak voltages.
+.option reltol=1e-3
+
+.param vddd=1.2
+.param ramp=10u
+.param release=20u
+.param tadc=200u
+
+* Q1's Vbe at 30 and 90 C on the typical corner, from the function bench
+.param vth_cold_mid=0.5780
+.param vth_mid_hot=0.4690
+
+* supplies through their source resistance
+Vdda  vdda_s 0 pwl(0 0 {ramp} {vdd})
+Rdda  vdda_s vdda 10
+Vddd  vddd_s 0 pwl(0 0 {ramp} {vddd})
+Rddd  vddd_s vddd 10
+
+* clock, reset and static pins through 1 kOhm with 5 ns edges
+Vclk  clk_s 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
+Rclk  clk_s clk 1k
+Vrst  rst_s 0 pwl(0 0 {release} 0 {release+5n} {vddd})
+Rrst  rst_s rst_n 1k
+Vstep step_s 0 0
+Rstep step_s dem_step 1k
+Voff  off_s 0 0
+Roff  off_s comp_off 1k
+
+* threshold pins
+Vth1  vth1_s 0 {vth_cold_mid}
+Rth1  vth1_s vth1 10k
+Vth2  vth2_s 0 {vth_mid_hot}
+Rth2  vth2_s vth2 10k
+
+Xdut vdda vddd 0 clk rst_n dem_step comp_off vth1 vth2 vbe vbe1 vbe2
++ range1 range0 dem_phase1 dem_phase0 ready kw_top
+
+* sensor ADC sampling capacitance on each output
+Cadc_vbe  vbe  0 2p
+Cadc_vbe1 vbe1 0 2p
+Cadc_vbe2 vbe2 0 2p
+
+* After ready, the ADC switches a discharged 2 pF onto vbe1 for 1 us, which
+* must not move the range code.
+Vsmp_rst smp_rst 0 pwl(0 {vdd} {tadc-1u} {vdd} {tadc-1u+5n} 0)
+Vsmp     smp     0 pwl(0 0 {tadc} 0 {tadc+5n} {vdd} {tadc+1u} {vdd} {tadc+1u+5n} 0)
+Xsmp_rst adc_hold smp_rst 0    0 sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+Xsmp     vbe1     smp     adc_hold 0 sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+Cadc_hold adc_hold 0 2p
+
+* pin loads
+Crange1 range1     0 50f
+Crange0 range0     0 50f
+Cdem1   dem_phase1 0 50f
+Cdem0   dem_phase0 0 50f
+Cready  ready      0 50f
+
+* expected range at this temperature, measurement only
+Bexpect expect 0 v = temper < 30 ? 0 : (temper < 90 ? 1 : 2)
+Bcode   code   0 v = (v(range1) > 0.5*{vddd} ? 2 : 0) + (v(range0) > 0.5*{vddd} ? 1 : 0)
+Bgood   good   0 v = (v(ready) > 0.5*{vddd} && abs(v(code) - v(expect)) < 0.5) ? 1 : 0
+Bwrong  wrong  0 v = (v(ready) > 0.5*{vddd} && abs(v(code) - v(expect)) > 0.5) ? 1 : 0
+
+.save v(ready) v(range1) v(range0) v(good) v(wrong) v(vbe) v(vbe1) v(vbe2) i(Vdda)
+
+.control
+tran 20n 260u
+meas tran ready_s   when v(good)=0.5 rise=1
+meas tran wrong_s   integ v(wrong) from=0 to=260u
+meas tran idd_a     avg i(Vdda) from=220u to=260u
+let ready_us = ready_s * 1e6
+let wrong_range_us = wrong_s * 1e6
+let idd_ua = -idd_a * 1e6
+print ready_us wrong_range_us idd_ua
+.include ../build/startup_lv_check.inc
+.endc
+.end

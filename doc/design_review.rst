@@ -1,0 +1,139 @@
+=============================
+kilnwatch design review table
+=============================
+
+1. Plan review
+==============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the requirements and the plan. Each finding below was
+shown with a failing case worked by arithmetic on the kit's model cards. The
+table gives the case, its severity, the fix carried into the design, and the
+test or run that covers it now. Where the covering part does not exist yet,
+the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Compensation placed on Q1 and Q2 moves dVbe to 30.5 to 31.4 mV at
+       27 C (ratio 100 to 106 uV/K), because a saturated unit's current is
+       mostly the n = 1.96 component and does not follow Ic.
+     - blocks the function rows
+     - Compensation sits on its own Vbe transistor Q0 with its own unit
+       current. The rotated pair Q1, Q2 carries none. A vbe pin is added.
+     - function_typical, function_cold, function_hot; the planted fault
+       ``comp_on_q1``, which attaches the units to Q1 and must fail
+       function_typical
+   * - 2
+     - Units of four times a group's area give a spread ratio of 0.78 to
+       0.85 at 27 C, because only ibei carries the HBT corner factor.
+     - blocks vbe_spread
+     - Unit size and the 6/5/4 assignment come from a three-corner sweep
+       with the full card (``make compensation``, recorded in the
+       compensation note).
+     - vbe_spread; the sweep in the compensation note
+   * - 3
+     - nf rises with temperature (tnf = 1.5e-4 /K), so dVbe/T is 95.41 uV/K
+       at -40 C and 97.79 uV/K at 125 C, outside one common window.
+     - blocks the function rows and the model match
+     - Separate cold and hot windows around nf(T)·(k/q)·ln 3. The model
+       uses nf(T).
+     - function_cold, function_hot; model_vbe_match when the model exists
+   * - 4
+     - About 8 pF of gate on pbias puts the second pole at 0.55 MHz with
+       gm2 = 25 uS, leaving 47 degrees at a 0.5 MHz crossover.
+     - blocks the phase-margin rows
+     - Second stage at 2.2 uA or more, crossover at or below 0.2 MHz,
+       nulling zero on the second pole.
+     - opamp_phase_margin, opamp_phase_margin_low_supply
+   * - 5
+     - The bias pair's mismatch was missing and the error sensitivities were
+       taken at 27 C, so the Vbe term at 125 C is 1.25 C against 0.5 C.
+     - costs margin
+     - Qa:Qb is 8:64 and the budget is taken at 125 C.
+     - temperature_error, not built yet (the model comes later)
+   * - 6
+     - lv_max_v over every lv device includes the vddd cells, which see
+       1.32 V at the fast corner.
+     - blocks lv_stress
+     - The row covers the lv devices on vdda only (op-amp and comparators).
+       The vddd cells are left out, because they run at their own supply.
+     - lv_stress (the start-up bench lists the devices it checks, generated
+       from the netlists)
+   * - 7
+     - A sample calibrated at -40 C trips 3.5 mV off at 90 C, because the
+       trim LSB follows the PTAT tail.
+     - costs margin
+     - Kept and measured once.
+     - a cold-calibration, hot-trip run, not built yet
+   * - 8
+     - The CPU budget of the first plan did not close on two cores.
+     - could stop CI
+     - DC trim search for the comparator bench, Nx = 8 compensation
+       instances, faults on short benches.
+     - CI wall time, recorded in the README
+   * - 9
+     - With the comparators on the compensated Vbe, a change from 5 to 4
+       units moves their input by up to 4 mV and the range chatters.
+     - blocks start-up and range function
+     - The comparators read vbe1, which compensation does not touch. The
+       controller adds hysteresis to the trim code.
+     - startup at -40, -5, 60, 110 and 125 C; the threshold-ramp run
+       (``make vth-ramp``)
+
+2. Second review of the plan
+============================
+
+A second set of cases was found by reading the plan and the requirements.
+Each is entered below with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Resistor and HBT corners vary independently. wcs HBTs with bcs
+       resistors give about 5.9 C at 125 C, against the 3 C limit, and the
+       locked corners pair them so that they cancel.
+     - blocks temperature_error
+     - The error model must add both crossed HBT and resistor cases and
+       hold 3 C there. Not built yet.
+     - listed in ``signoff/pending`` until the model exists
+   * - 2
+     - No row checks the trim codes that the real controller finds with the
+       real comparators. A polarity slip between kw_ctrl and kw_range ends
+       the search at a rail code and leaves about 15 mV of offset while
+       every row passes.
+     - blocks comparator_offset in silicon
+     - Still open. The start-up bench does not yet give the comparators
+       known unequal offsets.
+     - listed in ``signoff/pending``
+   * - 3
+     - A sample by the shared ADC pulls vbe1 down for about a clock period,
+       and the two-flop synchroniser passes the false decision to the range
+       code.
+     - blocks range function
+     - The controller changes a decision only after 8 equal synchronised
+       samples. The start-up bench switches a discharged 2 pF onto vbe1
+       after ready.
+     - startup (the project's own goal ``startup.wrong_range_us`` at 0)
+   * - 4
+     - The spread bench takes the range over three HBT corners within one
+       mismatch sample, so the sample's own shift drops out of both ranges
+       and a design with a true ratio of 0.68 passes.
+     - blocks vbe_spread
+     - Still open. One run is one mismatch sample, so a total over samples
+       cannot be formed inside the bench.
+     - listed in ``signoff/pending``

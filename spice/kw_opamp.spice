@@ -1,0 +1,76 @@
+* ==============================================================================
+* kw_opamp.spice  --  two-stage Miller op-amp of the PTAT loop
+* ==============================================================================
+
+.subckt kw_opamp inp inn out pbias vdda vss
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+
+* tail, two mirror units less the drop across RT, about 0.5 uA
+* The output stage copies the tail current, so an undegenerated tail cancels
+* the conductance of XM7 at out and the open loop gets a right-half-plane pole.
+* RT (100 kOhm) lowers the tail gm and keeps that conductance positive.
+XRT   vdda  ntail vss  rhigh w=0.5u l=34u
+XMT   tail  pbias ntail vdda sg13_hv_pmos w=20u  l=20u as=8p    ad=8p    ps=40.8u pd=40.8u
+
+* pair in its own n-well, bulk at the common source
+* gm/ID 27, weak inversion for Vbe headroom, 80 um^2 for offset
+XM1   nd    inn   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+XM2   n1    inp   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+
+* load, gm/ID 21, long for offset
+XM3   nd    nd    vss   vss  sg13_lv_nmos w=4u   l=8u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u
+XM4   n1    nd    vss   vss  sg13_lv_nmos w=4u   l=8u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* nine load fingers, so 2.3 uA at the balanced first-stage level. Fingers stay
+* at the load's 4 um because narrow lv devices carry a third of the current
+* per square in weak inversion.
+XM5   nc    n1    vss   vss  sg13_lv_nmos w=36u  l=8u  ng=9 as=6.8p ad=6.8p ps=45u pd=45u
+
+* hv cascode keeps nc near the level of nb when out rails
+* gm/ID 16, same density as its bias diode
+XM6   out   ncg   nc    vss  sg13_hv_nmos w=5.6u l=1u  as=1.9p  ad=1.9p  ps=12u   pd=12u
+
+* load, 4.5 mirror units in W/L at shorter L to keep gate area off pbias
+XM7   out   pbias vdda  vdda sg13_hv_pmos w=11u  l=5u  as=3.7p  ad=3.7p  ps=23u   pd=23u
+
+* ------------------------------------------------------------------------------
+* Cascode bias, 0.25 uA
+* ------------------------------------------------------------------------------
+
+* half a mirror unit
+XMB1  ncg   pbias vdda  vdda sg13_hv_pmos w=5u   l=20u as=2p    ad=2p    ps=10.8u pd=10.8u
+* density of the cascode, so nc sits at the level of nb
+XMB2  ncg   ncg   nb    vss  sg13_hv_nmos w=0.64u l=1u as=0.3p  ad=0.3p  ps=2.2u  pd=2.2u
+* strong inversion, about 0.4 V of drain headroom for XM5
+XMB3  nb    nb    vss   vss  sg13_lv_nmos w=0.5u l=10u as=0.2p  ad=0.2p  ps=1.8u  pd=1.8u
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+
+* crossover near 0.2 MHz with the 8 pF pbias line
+XCC   nz    n1    cap_cmim w=31.6u l=31.6u
+* zero on the output pole
+XRZ   out   nz    vss  rhigh w=0.5u l=34u
+
+* ------------------------------------------------------------------------------
+* Wiring
+* ------------------------------------------------------------------------------
+
+Cw_tail tail vss 5f
+Cw_ntail ntail vss 2f
+Cw_nd   nd   vss 3f
+Cw_n1   n1   vss 8f
+Cw_nc   nc   vss 3f
+Cw_ncg  ncg  vss 3f
+Cw_nb   nb   vss 2f
+Cw_nz   nz   vss 3f
+Cw_out  out  vss 10f
+.ends kw_opamp
