@@ -7,7 +7,7 @@ CONFIG  := signoff/kilnwatch.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches test check signoff startup compensation vth-ramp clean
+.PHONY: all gmid rtl benches test check signoff startup compensation vth-ramp plots clean
 
 all: gmid rtl benches
 
@@ -46,6 +46,19 @@ check: test signoff
 # whole circuit from supply ramp at the typical corner
 startup: all
 	signoff sim $(CONFIG) startup --corner typical --at temp=27
+
+# one slow threshold ramp through vbe1 after ready
+vth-ramp: all
+	signoff sim $(CONFIG) vth_ramp --corner typical
+
+# datasheet curves, generated into doc/plots and committed
+plots: all
+	signoff sim $(CONFIG) function --corner typical,slow_cold,fast_hot --at temp=-40,-15,10,35,60,85,110,125
+	$(PYTHON) doc/plots.py build/signoff/kilnwatch.sim.function/spec doc/plots
+
+# compensation unit sweep over the HBT corner sets
+compensation:
+	$(PYTHON) characterization/compensation.py
 
 clean:
 	rm -rf build spec

@@ -74,14 +74,18 @@ Bkelvin kelvin 0 v = temper + 273.15
 * self-biased loop with the core attached either fails to converge or lands in
 * the zero-current state.
 .control
-save vbe1 vbe2 kelvin
+save vbe vbe1 vbe2 kelvin
 tran 0.5u 80u
 let last            = length(time) - 1
 let dvbe            = v(vbe2)[last] - v(vbe1)[last]
 let dvbe_mv         = dvbe * 1e3
 let dvbe_slope_uv_k = dvbe / v(kelvin)[last] * 1e6
+let vbe_mv          = v(vbe)[last] * 1e3
+let vbe1_mv         = v(vbe1)[last] * 1e3
 print dvbe_mv
 print dvbe_slope_uv_k
+print vbe_mv
+print vbe1_mv
 .endc
 
 .end

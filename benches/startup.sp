@@ -14,11 +14,12 @@ kilnwatch start-up from a supply ramp, whole circuit
 .param vddd=1.2
 .param ramp=10u
 .param release=20u
-.param tadc=200u
+.param tadc=160u
 
-* Q1's Vbe at 30 and 90 C on the typical corner, from the function bench
-.param vth_cold_mid=0.5780
-.param vth_mid_hot=0.4690
+* Q1's Vbe at 30 and 90 C, typical corner (function testbench, signoff sim
+* at temp=30 and 90, vbe1 printed at the last point)
+.param vth_cold_mid=0.5872
+.param vth_mid_hot=0.4911
 
 * supplies through their source resistance
 Vdda  vdda_s 0 pwl(0 0 {ramp} {vdd})
@@ -74,14 +75,17 @@ Bwrong  wrong  0 v = (v(ready) > 0.5*{vddd} && abs(v(code) - v(expect)) > 0.5) ?
 .save v(ready) v(range1) v(range0) v(good) v(wrong) v(vbe) v(vbe1) v(vbe2) i(Vdda)
 
 .control
-tran 20n 260u
+tran 20n 200u
 meas tran ready_s   when v(good)=0.5 rise=1
-meas tran wrong_s   integ v(wrong) from=0 to=260u
-meas tran idd_a     avg i(Vdda) from=220u to=260u
+meas tran wrong_s   integ v(wrong) from=0 to=200u
+meas tran idd_a     avg i(Vdda) from=170u to=200u
+meas tran vbe1_pre  find v(vbe1) at=159u
+meas tran vbe1_dip  min v(vbe1) from=160u to=163u
 let ready_us = ready_s * 1e6
 let wrong_range_us = wrong_s * 1e6
 let idd_ua = -idd_a * 1e6
-print ready_us wrong_range_us idd_ua
+let adc_dip_mv = (vbe1_pre - vbe1_dip) * 1e3
+print ready_us wrong_range_us idd_ua adc_dip_mv
 .include ../build/startup_lv_check.inc
 .endc
 .end

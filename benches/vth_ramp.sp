@@ -13,11 +13,12 @@ kilnwatch range change under a slow threshold ramp, whole circuit
 .param vddd=1.2
 .param ramp=10u
 .param release=20u
-.param tstart=160u
-.param tstop=460u
+.param tstart=150u
+.param tstop=400u
 
-* vth1 starts 20 mV below Q1's Vbe at 27 C (cold) and ends 20 mV above (mid)
-.param vbe1_typ=0.5810
+* vth1 starts 20 mV below Q1's Vbe at 27 C (cold) and ends 20 mV above (mid).
+* vbe1_typ is the function testbench's vbe1 at the typical corner and 27 C.
+.param vbe1_typ=0.5919
 .param vth_low={vbe1_typ-0.02}
 .param vth_high={vbe1_typ+0.02}
 
@@ -55,19 +56,8 @@ Cready  ready      0 50f
 .save v(ready) v(range0) v(range1) v(vbe1) v(vth1)
 
 .control
-tran 50n 460u
+tran 50n 400u
 meas tran ready_s when v(ready)=0.6 rise=1
-let level = v(range0) > 0.6
-let index = 1
-let range_changes = 0
-while index < length(level)
-  if level[index] <> level[index - 1]
-    if time[index] > ready_s
-      let range_changes = range_changes + 1
-    end
-  end
-  let index = index + 1
-end
-print range_changes
+.include range_changes.inc
 .endc
 .end

@@ -117,9 +117,14 @@ Each is entered below with what was done about it.
        the search at a rail code and leaves about 15 mV of offset while
        every row passes.
      - blocks comparator_offset in silicon
-     - Still open. The start-up bench does not yet give the comparators
-       known unequal offsets.
-     - listed in ``signoff/pending``
+     - The calibration testbench gives the two comparators known unequal
+       offsets (+6 mV and -9 mV through delvto of one input transistor),
+       runs the whole circuit with the controller, reads the code that each
+       trim DAC really applies, and measures the offset that code leaves on a
+       replica of the comparator with the same offset. A bit-order slip on one
+       trim bus, tried on a scratch copy, left 19.2 mV.
+     - calibration_residual_1, calibration_residual_2 (project rows, typical
+       corner)
    * - 3
      - A sample by the shared ADC pulls vbe1 down for about a clock period,
        and the two-flop synchroniser passes the false decision to the range

@@ -1,0 +1,372 @@
+kilnwatch calibration: residual comparator offset after the start-up trim
+* ==============================================================================
+* calibration.sp  --  trim codes found by the controller, residual offset
+* ==============================================================================
+
+.include ../spice/kw_top.spice
+
+* Default tolerance for the long transient, as in the start-up bench. The trip
+* sweeps switch back to 1e-4.
+.option reltol=1e-3
+
+.param vddd=1.2
+.param ramp=10u
+.param release=20u
+
+* Q1's Vbe at 30 and 90 C on the typical corner, from the function bench
+.param vth_cold_mid=0.5872
+.param vth_mid_hot=0.4911
+
+* ------------------------------------------------------------------------------
+* Whole circuit from a supply ramp
+* ------------------------------------------------------------------------------
+
+* supplies through their source resistance
+Vdda  vdda_s 0 pwl(0 0 {ramp} {vdd})
+Rdda  vdda_s vdda 10
+Vddd  vddd_s 0 pwl(0 0 {ramp} {vddd})
+Rddd  vddd_s vddd 10
+
+* clock, reset and static pins through 1 kOhm with 5 ns edges
+Vclk  clk_s 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
+Rclk  clk_s clk 1k
+Vrst  rst_s 0 pwl(0 0 {release} 0 {release+5n} {vddd})
+Rrst  rst_s rst_n 1k
+Vstep step_s 0 0
+Rstep step_s dem_step 1k
+Voff  off_s 0 0
+Roff  off_s comp_off 1k
+
+* threshold pins
+Vth1  vth1_s 0 {vth_cold_mid}
+Rth1  vth1_s vth1 10k
+Vth2  vth2_s 0 {vth_mid_hot}
+Rth2  vth2_s vth2 10k
+
+Xdut vdda vddd 0 clk rst_n dem_step comp_off vth1 vth2 vbe vbe1 vbe2
++ range1 range0 dem_phase1 dem_phase0 ready kw_top
+
+* sensor ADC sampling capacitance on each output
+Cadc_vbe  vbe  0 2p
+Cadc_vbe1 vbe1 0 2p
+Cadc_vbe2 vbe2 0 2p
+
+* pin loads
+Crange1 range1     0 50f
+Crange0 range0     0 50f
+Cdem1   dem_phase1 0 50f
+Cdem0   dem_phase0 0 50f
+Cready  ready      0 50f
+
+* ------------------------------------------------------------------------------
+* Replica comparators for the trip sweep
+* ------------------------------------------------------------------------------
+* Each replica is a kw_range on its own mirror unit, with the same injected
+* offset as its comparator in Xdut. After the transient, its supply, pbias and
+* threshold are set to the values that Xdut had when it calibrated, and its
+* trim code to the code that the trim DAC in Xdut applied at the end of the
+* search. Xdut is unpowered at DC.
+
+.func twos(code) {code + 32 - 32*floor((code + 32.5)/32)}
+.func trimbit(code, weight) {floor((twos(code) + 0.5)/weight) - 2*floor((twos(code) + 0.5)/(2*weight))}
+
+Vrep_dda   rep_vdda  0 {vdd}
+Vrep_ddd   rep_vddd  0 {vddd}
+Vrep_bias  rep_pbias 0 {vdd-0.92}
+Xrep_bank  rep_pbias 0 0 0 0 0 0 0 0 rep_tail1 rep_tail2 rep_vdda kw_mirror
+
+Vrep_code1 rep_code1 0 0
+Vrep_th1   rep_th1   0 {vth_cold_mid}
+Vrep_in1   rep_in1   0 {vth_cold_mid}
+Brep1_0    rep1_0_l  0 v = {vddd} * trimbit(v(rep_code1), 1)
+Brep1_1    rep1_1_l  0 v = {vddd} * trimbit(v(rep_code1), 2)
+Brep1_2    rep1_2_l  0 v = {vddd} * trimbit(v(rep_code1), 4)
+Brep1_3    rep1_3_l  0 v = {vddd} * trimbit(v(rep_code1), 8)
+Brep1_4    rep1_4_l  0 v = {vddd} * trimbit(v(rep_code1), 16)
+Xrep_up1_0 rep1_0_l rep1_0 rep1_0_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up1_1 rep1_1_l rep1_1 rep1_1_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up1_2 rep1_2_l rep1_2 rep1_2_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up1_3 rep1_3_l rep1_3 rep1_3_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up1_4 rep1_4_l rep1_4 rep1_4_n rep_vddd rep_vdda 0 kw_level_up
+Xrep1 rep_in1 rep_th1 0 rep_vdda rep1_0 rep1_1 rep1_2 rep1_3 rep1_4
++ rep1_0_n rep1_1_n rep1_2_n rep1_3_n rep1_4_n rep_tail1 rep_pbias rep_out1 rep_vdda 0 kw_range
+Xrep_down1 rep_out1 rep_out1_n rep_vddd 0 kw_level_down
+
+Vrep_code2 rep_code2 0 0
+Vrep_th2   rep_th2   0 {vth_mid_hot}
+Vrep_in2   rep_in2   0 {vth_mid_hot}
+Brep2_0    rep2_0_l  0 v = {vddd} * trimbit(v(rep_code2), 1)
+Brep2_1    rep2_1_l  0 v = {vddd} * trimbit(v(rep_code2), 2)
+Brep2_2    rep2_2_l  0 v = {vddd} * trimbit(v(rep_code2), 4)
+Brep2_3    rep2_3_l  0 v = {vddd} * trimbit(v(rep_code2), 8)
+Brep2_4    rep2_4_l  0 v = {vddd} * trimbit(v(rep_code2), 16)
+Xrep_up2_0 rep2_0_l rep2_0 rep2_0_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up2_1 rep2_1_l rep2_1 rep2_1_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up2_2 rep2_2_l rep2_2 rep2_2_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up2_3 rep2_3_l rep2_3 rep2_3_n rep_vddd rep_vdda 0 kw_level_up
+Xrep_up2_4 rep2_4_l rep2_4 rep2_4_n rep_vddd rep_vdda 0 kw_level_up
+Xrep2 rep_in2 rep_th2 0 rep_vdda rep2_0 rep2_1 rep2_2 rep2_3 rep2_4
++ rep2_0_n rep2_1_n rep2_2_n rep2_3_n rep2_4_n rep_tail2 rep_pbias rep_out2 rep_vdda 0 kw_range
+Xrep_down2 rep_out2 rep_out2_n rep_vddd 0 kw_level_down
+
+.control
+save v(ready) v(vdda) v(vddd) v(vth1) v(vth2) v(xdut.cal) v(xdut.pbias) v(xdut.cmp1) v(xdut.cmp2)
+save v(xdut.t1_4) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0)
+save v(xdut.t2_4) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
+save v(rep_in1) v(rep_out1) v(rep_in2) v(rep_out2)
+save @n.xdut.xrange1.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu4.nsg13_hv_pmos[ids]
+save @n.xdut.xrange1.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd4.nsg13_hv_pmos[ids]
+save @n.xdut.xrange2.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu4.nsg13_hv_pmos[ids]
+save @n.xdut.xrange2.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd1.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd2.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd3.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd4.nsg13_hv_pmos[ids]
+
+* ------------------------------------------------------------------------------
+* Injected input offsets
+* ------------------------------------------------------------------------------
+* delvto on the input device at the threshold side moves the trip point
+* V(vin) - V(vth) by about the same amount and sign (+6.08 mV for +6 mV).
+let offset1 = 6m
+let offset2 = -9m
+alter @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
+alter @n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
+alter @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
+alter @n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
+let injected1 = @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto]
+let injected2 = @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto]
+let replica1 = @n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto]
+let replica2 = @n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto]
+let injection_error = abs(injected1 - offset1) + abs(injected2 - offset2)
+let injection_error = injection_error + abs(replica1 - offset1) + abs(replica2 - offset2)
+
+* ------------------------------------------------------------------------------
+* Start-up and calibration
+* ------------------------------------------------------------------------------
+tran 20n 156u
+
+meas tran vdda_end find v(vdda) at=100u
+meas tran vddd_end find v(vddd) at=100u
+let half = 0.5 * vdda_end
+let logic_half = 0.5 * vddd_end
+meas tran cal_rise_s when v(xdut.cal)=$&half rise=1
+meas tran cal_fall_s when v(xdut.cal)=$&half fall=1
+meas tran ready_s when v(ready)=$&logic_half rise=1
+
+* The code is read in the 8 clocks between the end of the search and the
+* hysteresis step, and again after ready, when it carries the hysteresis.
+* The decision is read 6 us after the search, where the synchroniser samples
+* it for the controller.
+let open_s = cal_fall_s + 4u
+let decide_s = cal_fall_s + 6u
+let run_s = ready_s + 5u
+meas tran t1_4_open find v(xdut.t1_4) at=$&open_s
+meas tran t1_3_open find v(xdut.t1_3) at=$&open_s
+meas tran t1_2_open find v(xdut.t1_2) at=$&open_s
+meas tran t1_1_open find v(xdut.t1_1) at=$&open_s
+meas tran t1_0_open find v(xdut.t1_0) at=$&open_s
+meas tran t2_4_open find v(xdut.t2_4) at=$&open_s
+meas tran t2_3_open find v(xdut.t2_3) at=$&open_s
+meas tran t2_2_open find v(xdut.t2_2) at=$&open_s
+meas tran t2_1_open find v(xdut.t2_1) at=$&open_s
+meas tran t2_0_open find v(xdut.t2_0) at=$&open_s
+meas tran t1_4_run find v(xdut.t1_4) at=$&run_s
+meas tran t1_3_run find v(xdut.t1_3) at=$&run_s
+meas tran t1_2_run find v(xdut.t1_2) at=$&run_s
+meas tran t1_1_run find v(xdut.t1_1) at=$&run_s
+meas tran t1_0_run find v(xdut.t1_0) at=$&run_s
+meas tran t2_4_run find v(xdut.t2_4) at=$&run_s
+meas tran t2_3_run find v(xdut.t2_3) at=$&run_s
+meas tran t2_2_run find v(xdut.t2_2) at=$&run_s
+meas tran t2_1_run find v(xdut.t2_1) at=$&run_s
+meas tran t2_0_run find v(xdut.t2_0) at=$&run_s
+meas tran i1_u0 find @n.xdut.xrange1.xtrim.xu0.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_u1 find @n.xdut.xrange1.xtrim.xu1.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_u2 find @n.xdut.xrange1.xtrim.xu2.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_u3 find @n.xdut.xrange1.xtrim.xu3.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_u4 find @n.xdut.xrange1.xtrim.xu4.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_d0 find @n.xdut.xrange1.xtrim.xd0.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_d1 find @n.xdut.xrange1.xtrim.xd1.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_d2 find @n.xdut.xrange1.xtrim.xd2.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_d3 find @n.xdut.xrange1.xtrim.xd3.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i1_d4 find @n.xdut.xrange1.xtrim.xd4.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_u0 find @n.xdut.xrange2.xtrim.xu0.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_u1 find @n.xdut.xrange2.xtrim.xu1.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_u2 find @n.xdut.xrange2.xtrim.xu2.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_u3 find @n.xdut.xrange2.xtrim.xu3.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_u4 find @n.xdut.xrange2.xtrim.xu4.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_d0 find @n.xdut.xrange2.xtrim.xd0.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_d1 find @n.xdut.xrange2.xtrim.xd1.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_d2 find @n.xdut.xrange2.xtrim.xd2.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_d3 find @n.xdut.xrange2.xtrim.xd3.nsg13_hv_pmos[ids] at=$&open_s
+meas tran i2_d4 find @n.xdut.xrange2.xtrim.xd4.nsg13_hv_pmos[ids] at=$&open_s
+meas tran cmp1_open find v(xdut.cmp1) at=$&decide_s
+meas tran cmp2_open find v(xdut.cmp2) at=$&decide_s
+
+* Bias and pins are read 1 us before the input short opens, because its edge
+* kicks the threshold pins by more than 10 mV.
+let settled_s = cal_fall_s - 1u
+meas tran pbias_cal find v(xdut.pbias) at=$&settled_s
+meas tran vdda_cal find v(vdda) at=$&settled_s
+meas tran vth1_cal find v(vth1) at=$&settled_s
+meas tran vth2_cal find v(vth2) at=$&settled_s
+
+* ------------------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------------------
+* Every level read must lie within 20 % of the supply from a rail.
+let levels = vector(22)
+let levels[0] = t1_4_open
+let levels[1] = t1_3_open
+let levels[2] = t1_2_open
+let levels[3] = t1_1_open
+let levels[4] = t1_0_open
+let levels[5] = t2_4_open
+let levels[6] = t2_3_open
+let levels[7] = t2_2_open
+let levels[8] = t2_1_open
+let levels[9] = t2_0_open
+let levels[10] = t1_4_run
+let levels[11] = t1_3_run
+let levels[12] = t1_2_run
+let levels[13] = t1_1_run
+let levels[14] = t1_0_run
+let levels[15] = t2_4_run
+let levels[16] = t2_3_run
+let levels[17] = t2_2_run
+let levels[18] = t2_1_run
+let levels[19] = t2_0_run
+let levels[20] = cmp1_open
+let levels[21] = cmp2_open
+let bits = levels gt half
+let level_margin = vecmin(abs(levels - half)) / vdda_end
+
+let code1 = -16*bits[0] + 8*bits[1] + 4*bits[2] + 2*bits[3] + bits[4]
+let code2 = -16*bits[5] + 8*bits[6] + 4*bits[7] + 2*bits[8] + bits[9]
+let held1 = -16*bits[10] + 8*bits[11] + 4*bits[12] + 2*bits[13] + bits[14]
+let held2 = -16*bits[15] + 8*bits[16] + 4*bits[17] + 2*bits[18] + bits[19]
+let decision1 = bits[20]
+let decision2 = bits[21]
+
+* The controller moves the code one LSB up while its decision is high and
+* one down while it is low, held within -16 to +15.
+let expect1 = code1 + 2*decision1 - 1
+let expect2 = code2 + 2*decision2 - 1
+if expect1 > 15
+  let expect1 = 15
+end
+if expect1 < -16
+  let expect1 = -16
+end
+if expect2 > 15
+  let expect2 = 15
+end
+if expect2 < -16
+  let expect2 = -16
+end
+let hysteresis_error = abs(held1 - expect1) + abs(held2 - expect2)
+
+* The code that each trim DAC applies, from which switch of every steering
+* pair carries the current. It catches a bus that is wired wrongly between
+* the level shifters and the comparator, which the trim nodes cannot show.
+let up = vector(10)
+let down = vector(10)
+let up[0] = i1_u0
+let up[1] = i1_u1
+let up[2] = i1_u2
+let up[3] = i1_u3
+let up[4] = i1_u4
+let up[5] = i2_u0
+let up[6] = i2_u1
+let up[7] = i2_u2
+let up[8] = i2_u3
+let up[9] = i2_u4
+let down[0] = i1_d0
+let down[1] = i1_d1
+let down[2] = i1_d2
+let down[3] = i1_d3
+let down[4] = i1_d4
+let down[5] = i2_d0
+let down[6] = i2_d1
+let down[7] = i2_d2
+let down[8] = i2_d3
+let down[9] = i2_d4
+let steer = up gt down
+let steer_margin = vecmin(abs(up - down) / (up + down))
+let dac_code1 = -16*(1 - steer[4]) + 8*steer[3] + 4*steer[2] + 2*steer[1] + steer[0]
+let dac_code2 = -16*(1 - steer[9]) + 8*steer[8] + 4*steer[7] + 2*steer[6] + steer[5]
+echo "calibration: codes $&code1 $&code2, held $&held1 $&held2, decisions $&decision1 $&decision2, applied by the DACs $&dac_code1 $&dac_code2"
+
+* Later analyses start new plots, so the results are kept in const.
+set calibration_plot = $curplot
+setplot const
+let vdda_cal = {$calibration_plot}.vdda_cal
+let pbias_cal = {$calibration_plot}.pbias_cal
+let vth1_cal = {$calibration_plot}.vth1_cal
+let vth2_cal = {$calibration_plot}.vth2_cal
+let code1 = {$calibration_plot}.code1
+let code2 = {$calibration_plot}.code2
+let dac_code1 = {$calibration_plot}.dac_code1
+let dac_code2 = {$calibration_plot}.dac_code2
+let steer_margin = {$calibration_plot}.steer_margin
+let level_margin = {$calibration_plot}.level_margin
+let hysteresis_error = {$calibration_plot}.hysteresis_error
+
+* ------------------------------------------------------------------------------
+* Trip points of the replicas at the calibration codes
+* ------------------------------------------------------------------------------
+option reltol=1e-4
+alter vrep_dda dc = $&vdda_cal
+alter vrep_bias dc = $&pbias_cal
+alter vrep_th1 dc = $&vth1_cal
+alter vrep_th2 dc = $&vth2_cal
+alter vrep_code1 dc = $&dac_code1
+alter vrep_code2 dc = $&dac_code2
+let rep_half = 0.5 * vdda_cal
+
+* Coarse sweep over vth +-40 mV in 0.5 mV steps, which must start with the
+* output low and end with it high, then a fine sweep of +-1 mV in 10 uV steps
+* around the crossing.
+let low = vth1_cal - 40m
+let high = vth1_cal + 40m
+dc vrep_in1 $&low $&high 0.5m
+let ends = (v(rep_out1)[0] lt rep_half) * (v(rep_out1)[length(v(rep_out1)) - 1] gt rep_half)
+meas dc coarse when v(rep_out1)=$&rep_half rise=1
+set sweep_plot = $curplot
+setplot const
+let ends1 = {$sweep_plot}.ends
+let low = {$sweep_plot}.coarse - 1m
+let high = {$sweep_plot}.coarse + 1m
+dc vrep_in1 $&low $&high 10u
+meas dc trip when v(rep_out1)=$&rep_half rise=1
+set sweep_plot = $curplot
+setplot const
+let trip1 = {$sweep_plot}.trip - vth1_cal
+
+let low = vth2_cal - 40m
+let high = vth2_cal + 40m
+dc vrep_in2 $&low $&high 0.5m
+let ends = (v(rep_out2)[0] lt rep_half) * (v(rep_out2)[length(v(rep_out2)) - 1] gt rep_half)
+meas dc coarse when v(rep_out2)=$&rep_half rise=1
+set sweep_plot = $curplot
+setplot const
+let ends2 = {$sweep_plot}.ends
+let low = {$sweep_plot}.coarse - 1m
+let high = {$sweep_plot}.coarse + 1m
+dc vrep_in2 $&low $&high 10u
+meas dc trip when v(rep_out2)=$&rep_half rise=1
+set sweep_plot = $curplot
+setplot const
+let trip2 = {$sweep_plot}.trip - vth2_cal
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let residual1_mv = abs(trip1) * 1e3
+let residual2_mv = abs(trip2) * 1e3
+echo "calibration: trip points $&trip1 $&trip2 V from the thresholds"
+let checks = (level_margin gt 0.3) * (steer_margin gt 0.9) * (hysteresis_error lt 0.5) * (injection_error lt 1u) * ends1 * ends2
+if checks
+  print code1 code2 dac_code1 dac_code2 residual1_mv residual2_mv
+else
+  echo "calibration: check failed, level margin $&level_margin, steering margin $&steer_margin, hysteresis $&hysteresis_error, injection $&injection_error, sweep ends $&ends1 $&ends2"
+end
+.endc
+.end
