@@ -78,15 +78,17 @@ the row says so, and the part stands in ``signoff/pending``.
      - could stop CI
      - DC trim search for the comparator bench, Nx = 8 compensation
        instances, faults on short benches.
-     - CI wall time, recorded in the README
+     - CI wall time, recorded in the README. The whole-circuit start-up is the
+       longest testbench (about 7 CPU minutes a run, 16 runs).
    * - 9
      - With the comparators on the compensated Vbe, a change from 5 to 4
        units moves their input by up to 4 mV and the range chatters.
      - blocks start-up and range function
      - The comparators read vbe1, which compensation does not touch. The
        controller adds hysteresis to the trim code.
-     - startup at -40, -5, 60, 110 and 125 C; the threshold-ramp run
-       (``make vth-ramp``)
+     - startup at -40, -5, 60, 110 and 125 C; the threshold-ramp testbench,
+       held by the project row range_single_change (exactly one range change
+       while vth1 ramps 40 mV through vbe1 after ready)
 
 2. Second review of the plan
 ============================
@@ -120,9 +122,10 @@ Each is entered below with what was done about it.
      - The calibration testbench gives the two comparators known unequal
        offsets (+6 mV and -9 mV through delvto of one input transistor),
        runs the whole circuit with the controller, reads the code that each
-       trim DAC really applies, and measures the offset that code leaves on a
-       replica of the comparator with the same offset. A bit-order slip on one
-       trim bus, tried on a scratch copy, left 19.2 mV.
+       trim DAC really applies, and measures in a second run the offset that
+       code leaves on a replica of the comparator with the same offset. A
+       bit-order slip on one trim bus, tried on a scratch copy of kw_top,
+       left 19.2 mV.
      - calibration_residual_1, calibration_residual_2 (project rows, typical
        corner)
    * - 3

@@ -40,6 +40,21 @@ whose gain is 33.3. The testbench now combines the voltage and current
 injections as T = (Tv·Ti - 1) / (Tv + Ti + 2), which returns 33.33 on that
 loop.
 
+1.4 Zero-current operating point (open)
+---------------------------------------
+
+The start-up kick acts only on a supply edge, so a DC operating point of the
+bias loop with its loads can land at zero current (seen at typical, -40 C,
+1.62 V and at fast_hot, -40 C, 1.98 V and 27 C, 1.62 V in scratch runs). The
+sense node of the start-up re-arms after a supply dip only through the drain
+junction of its mirror copy. A permanent trickle of 13 to 44 nA on pbias and a
+kick-gated reset of the sense node were tried in scratch runs. They remove the
+zero-current solution and make the restart independent of the junction, but
+the largest lv terminal voltage at ss, -40 C and 1.98 V rose to 1.252 V (48 mV
+from the limit) and the plain operating point still fell back to a transient
+one at -40 C, so the change was not taken. The testbenches settle the circuit
+from a supply ramp instead of an operating point.
+
 2. Core
 =======
 
@@ -121,3 +136,51 @@ instead of about 142 us, with every wait half as long as designed. The input
 adc_bridge had a band between in_low and in_high in which it reads unknown, so
 each rising clock edge went 0 to x to 1, which Icarus counts as two positive
 edges. The bridge now has one threshold at half of vddd.
+
+4.2 Range code and ready on the same clock edge
+-----------------------------------------------
+
+The threshold-ramp testbench counted two range changes after ready where one
+was expected. The range register left its reset value (mid) on the same clock
+edge on which ready rose, so the output buffers moved range and ready
+together, and the change to the real range could land a few nanoseconds after
+ready. Ready now follows one clock after the first range decision, so a
+reader that waits for ready never sees the reset code.
+
+5. Testbenches
+==============
+
+5.1 Range-change counter read < and > as redirection
+----------------------------------------------------
+
+The first threshold-ramp run counted 18,922 range changes. The counting loop
+compared vectors with < and <>, which ngspice's control language reads as
+redirection. The loop was moved into ``benches/range_changes.inc`` with gt and
+ne, and it has known-answer tests.
+
+5.2 Calibration check rerun the controller in a DC analysis
+-----------------------------------------------------------
+
+The first calibration testbench ran the whole circuit with the controller in
+a transient and then swept replica comparators in DC analyses in the same
+ngspice run. The d_cosim controller cannot start again, and ngspice warned of
+mismatched co-simulator port counts at each DC analysis, so the run was void.
+The trip sweep is now a second ngspice run started by
+``benches/calibration.py`` with the codes that the first run found.
+
+5.3 Trim nodes alone miss a slip after the level shifters
+---------------------------------------------------------
+
+Reading the controller's code from the level-shifted trim nodes cannot see a
+bus wired wrongly between the level shifters and the comparator. With the bit
+order of one bus reversed, the code read there (9) gave 3.9 mV on a correctly
+wired replica while the real comparator was 16 mV off. The code used for the
+replica is now read from which switch of every steering pair in the trim DAC
+carries the current.
+
+5.4 Threshold kick at the end of the calibration short
+------------------------------------------------------
+
+Reading vth1 exactly at the falling edge of cal caught a 14 mV kick from the
+input switches (0.5733 V against 0.5872 V). The calibration testbench reads
+the pins and pbias 1 us before that edge.

@@ -68,6 +68,7 @@ module kw_ctrl #(
     logic [4:0] code1, code2;     // offset binary, trim = code - 16
     logic       decision1, decision2;
     logic [3:0] disagree1, disagree2;
+    logic       range_valid;
 
     wire step_done = count == 7'(STEP_CLOCKS - 1);
 
@@ -82,6 +83,7 @@ module kw_ctrl #(
             decision2 <= 1'b0;
             disagree1 <= '0;
             disagree2 <= '0;
+            range_valid <= 1'b0;
             ready     <= 1'b0;
         end else begin
             case (state)
@@ -121,8 +123,11 @@ module kw_ctrl #(
                     end
                 end
 
+                // The range register loads on the first clock in RUN, so
+                // ready follows one clock later and never meets a stale code.
                 RUN: begin
-                    ready <= 1'b1;
+                    range_valid <= 1'b1;
+                    ready       <= range_valid;
 
                     if (cmp1_now == decision1) begin
                         disagree1 <= '0;

@@ -1,6 +1,6 @@
-kilnwatch calibration: residual comparator offset after the start-up trim
+kilnwatch calibration search: trim codes of the whole circuit with known offsets
 * ==============================================================================
-* calibration.sp  --  trim codes found by the controller, residual offset
+* calibration_search.sp  --  trim codes found with known offsets
 * ==============================================================================
 
 .include ../spice/kw_top.spice
@@ -58,62 +58,10 @@ Cdem1   dem_phase1 0 50f
 Cdem0   dem_phase0 0 50f
 Cready  ready      0 50f
 
-* ------------------------------------------------------------------------------
-* Replica comparators for the trip sweep
-* ------------------------------------------------------------------------------
-* Each replica is a kw_range on its own mirror unit, with the same injected
-* offset as its comparator in Xdut. After the transient, its supply, pbias and
-* threshold are set to the values that Xdut had when it calibrated, and its
-* trim code to the code that the trim DAC in Xdut applied at the end of the
-* search. Xdut is unpowered at DC.
-
-.func twos(code) {code + 32 - 32*floor((code + 32.5)/32)}
-.func trimbit(code, weight) {floor((twos(code) + 0.5)/weight) - 2*floor((twos(code) + 0.5)/(2*weight))}
-
-Vrep_dda   rep_vdda  0 {vdd}
-Vrep_ddd   rep_vddd  0 {vddd}
-Vrep_bias  rep_pbias 0 {vdd-0.92}
-Xrep_bank  rep_pbias 0 0 0 0 0 0 0 0 rep_tail1 rep_tail2 rep_vdda kw_mirror
-
-Vrep_code1 rep_code1 0 0
-Vrep_th1   rep_th1   0 {vth_cold_mid}
-Vrep_in1   rep_in1   0 {vth_cold_mid}
-Brep1_0    rep1_0_l  0 v = {vddd} * trimbit(v(rep_code1), 1)
-Brep1_1    rep1_1_l  0 v = {vddd} * trimbit(v(rep_code1), 2)
-Brep1_2    rep1_2_l  0 v = {vddd} * trimbit(v(rep_code1), 4)
-Brep1_3    rep1_3_l  0 v = {vddd} * trimbit(v(rep_code1), 8)
-Brep1_4    rep1_4_l  0 v = {vddd} * trimbit(v(rep_code1), 16)
-Xrep_up1_0 rep1_0_l rep1_0 rep1_0_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up1_1 rep1_1_l rep1_1 rep1_1_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up1_2 rep1_2_l rep1_2 rep1_2_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up1_3 rep1_3_l rep1_3 rep1_3_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up1_4 rep1_4_l rep1_4 rep1_4_n rep_vddd rep_vdda 0 kw_level_up
-Xrep1 rep_in1 rep_th1 0 rep_vdda rep1_0 rep1_1 rep1_2 rep1_3 rep1_4
-+ rep1_0_n rep1_1_n rep1_2_n rep1_3_n rep1_4_n rep_tail1 rep_pbias rep_out1 rep_vdda 0 kw_range
-Xrep_down1 rep_out1 rep_out1_n rep_vddd 0 kw_level_down
-
-Vrep_code2 rep_code2 0 0
-Vrep_th2   rep_th2   0 {vth_mid_hot}
-Vrep_in2   rep_in2   0 {vth_mid_hot}
-Brep2_0    rep2_0_l  0 v = {vddd} * trimbit(v(rep_code2), 1)
-Brep2_1    rep2_1_l  0 v = {vddd} * trimbit(v(rep_code2), 2)
-Brep2_2    rep2_2_l  0 v = {vddd} * trimbit(v(rep_code2), 4)
-Brep2_3    rep2_3_l  0 v = {vddd} * trimbit(v(rep_code2), 8)
-Brep2_4    rep2_4_l  0 v = {vddd} * trimbit(v(rep_code2), 16)
-Xrep_up2_0 rep2_0_l rep2_0 rep2_0_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up2_1 rep2_1_l rep2_1 rep2_1_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up2_2 rep2_2_l rep2_2 rep2_2_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up2_3 rep2_3_l rep2_3 rep2_3_n rep_vddd rep_vdda 0 kw_level_up
-Xrep_up2_4 rep2_4_l rep2_4 rep2_4_n rep_vddd rep_vdda 0 kw_level_up
-Xrep2 rep_in2 rep_th2 0 rep_vdda rep2_0 rep2_1 rep2_2 rep2_3 rep2_4
-+ rep2_0_n rep2_1_n rep2_2_n rep2_3_n rep2_4_n rep_tail2 rep_pbias rep_out2 rep_vdda 0 kw_range
-Xrep_down2 rep_out2 rep_out2_n rep_vddd 0 kw_level_down
-
 .control
 save v(ready) v(vdda) v(vddd) v(vth1) v(vth2) v(xdut.cal) v(xdut.pbias) v(xdut.cmp1) v(xdut.cmp2)
 save v(xdut.t1_4) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0)
 save v(xdut.t2_4) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
-save v(rep_in1) v(rep_out1) v(rep_in2) v(rep_out2)
 save @n.xdut.xrange1.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu4.nsg13_hv_pmos[ids]
 save @n.xdut.xrange1.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd4.nsg13_hv_pmos[ids]
 save @n.xdut.xrange2.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu4.nsg13_hv_pmos[ids]
@@ -127,15 +75,10 @@ save @n.xdut.xrange2.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd1.nsg1
 let offset1 = 6m
 let offset2 = -9m
 alter @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
-alter @n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
 alter @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
-alter @n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
 let injected1 = @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto]
 let injected2 = @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto]
-let replica1 = @n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto]
-let replica2 = @n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto]
 let injection_error = abs(injected1 - offset1) + abs(injected2 - offset2)
-let injection_error = injection_error + abs(replica1 - offset1) + abs(replica2 - offset2)
 
 * ------------------------------------------------------------------------------
 * Start-up and calibration
@@ -294,79 +237,8 @@ let dac_code1 = -16*(1 - steer[4]) + 8*steer[3] + 4*steer[2] + 2*steer[1] + stee
 let dac_code2 = -16*(1 - steer[9]) + 8*steer[8] + 4*steer[7] + 2*steer[6] + steer[5]
 echo "calibration: codes $&code1 $&code2, held $&held1 $&held2, decisions $&decision1 $&decision2, applied by the DACs $&dac_code1 $&dac_code2"
 
-* Later analyses start new plots, so the results are kept in const.
-set calibration_plot = $curplot
-setplot const
-let vdda_cal = {$calibration_plot}.vdda_cal
-let pbias_cal = {$calibration_plot}.pbias_cal
-let vth1_cal = {$calibration_plot}.vth1_cal
-let vth2_cal = {$calibration_plot}.vth2_cal
-let code1 = {$calibration_plot}.code1
-let code2 = {$calibration_plot}.code2
-let dac_code1 = {$calibration_plot}.dac_code1
-let dac_code2 = {$calibration_plot}.dac_code2
-let steer_margin = {$calibration_plot}.steer_margin
-let level_margin = {$calibration_plot}.level_margin
-let hysteresis_error = {$calibration_plot}.hysteresis_error
-
-* ------------------------------------------------------------------------------
-* Trip points of the replicas at the calibration codes
-* ------------------------------------------------------------------------------
-option reltol=1e-4
-alter vrep_dda dc = $&vdda_cal
-alter vrep_bias dc = $&pbias_cal
-alter vrep_th1 dc = $&vth1_cal
-alter vrep_th2 dc = $&vth2_cal
-alter vrep_code1 dc = $&dac_code1
-alter vrep_code2 dc = $&dac_code2
-let rep_half = 0.5 * vdda_cal
-
-* Coarse sweep over vth +-40 mV in 0.5 mV steps, which must start with the
-* output low and end with it high, then a fine sweep of +-1 mV in 10 uV steps
-* around the crossing.
-let low = vth1_cal - 40m
-let high = vth1_cal + 40m
-dc vrep_in1 $&low $&high 0.5m
-let ends = (v(rep_out1)[0] lt rep_half) * (v(rep_out1)[length(v(rep_out1)) - 1] gt rep_half)
-meas dc coarse when v(rep_out1)=$&rep_half rise=1
-set sweep_plot = $curplot
-setplot const
-let ends1 = {$sweep_plot}.ends
-let low = {$sweep_plot}.coarse - 1m
-let high = {$sweep_plot}.coarse + 1m
-dc vrep_in1 $&low $&high 10u
-meas dc trip when v(rep_out1)=$&rep_half rise=1
-set sweep_plot = $curplot
-setplot const
-let trip1 = {$sweep_plot}.trip - vth1_cal
-
-let low = vth2_cal - 40m
-let high = vth2_cal + 40m
-dc vrep_in2 $&low $&high 0.5m
-let ends = (v(rep_out2)[0] lt rep_half) * (v(rep_out2)[length(v(rep_out2)) - 1] gt rep_half)
-meas dc coarse when v(rep_out2)=$&rep_half rise=1
-set sweep_plot = $curplot
-setplot const
-let ends2 = {$sweep_plot}.ends
-let low = {$sweep_plot}.coarse - 1m
-let high = {$sweep_plot}.coarse + 1m
-dc vrep_in2 $&low $&high 10u
-meas dc trip when v(rep_out2)=$&rep_half rise=1
-set sweep_plot = $curplot
-setplot const
-let trip2 = {$sweep_plot}.trip - vth2_cal
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-let residual1_mv = abs(trip1) * 1e3
-let residual2_mv = abs(trip2) * 1e3
-echo "calibration: trip points $&trip1 $&trip2 V from the thresholds"
-let checks = (level_margin gt 0.3) * (steer_margin gt 0.9) * (hysteresis_error lt 0.5) * (injection_error lt 1u) * ends1 * ends2
-if checks
-  print code1 code2 dac_code1 dac_code2 residual1_mv residual2_mv
-else
-  echo "calibration: check failed, level margin $&level_margin, steering margin $&steer_margin, hysteresis $&hysteresis_error, injection $&injection_error, sweep ends $&ends1 $&ends2"
-end
+* values handed to the trip sweep
+print code1 code2 dac_code1 dac_code2 vdda_cal pbias_cal vth1_cal vth2_cal offset1 offset2
+print level_margin steer_margin hysteresis_error injection_error
 .endc
 .end

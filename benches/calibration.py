@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# calibration.py  --  offset left by the controller's trim codes
+# ==============================================================================
+"""Runs calibration_search.sp (the whole circuit with the controller, known
+offsets injected) and then calibration_trip.sp (replica comparators at the
+codes found), and prints code1, code2, residual1_mv and residual2_mv.
+
+The trip sweep is a second ngspice run because the d_cosim controller cannot
+be started again for a DC analysis in the same run.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICE = ROOT / "spice"
+
+# The header holds no standard cells, so the controller's buffers come from the kit.
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+COSIM = ROOT / "build/kw_ctrl_cosim"
+
+HANDED_ON = ("code1", "code2", "dac_code1", "dac_code2", "vdda_cal", "pbias_cal", "vth1_cal", "vth2_cal", "offset1", "offset2")
+CHECKS = ("level_margin", "steer_margin", "hysteresis_error", "injection_error")
+FAILURE = re.compile(r"(?m)^.*(Error|error:|aborted|Timestep too small|check failed|can't find|not available).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def body(deck):
+    """The deck without its title and its includes of the project's parents."""
+    lines = deck.read_text().split("\n")[1:]
+    return "\n".join(line for line in lines if not re.match(r"(?i)\.include\s+\.\./spice/", line))
+
+
+def parents(folder):
+    """kw_top and the parents it includes, with the controller linked into the run folder."""
+    link = folder / "kw_ctrl_cosim"
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing: run make rtl")
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+    texts = []
+    for name in ("kw_core", "kw_range", "kw_ctrl", "kw_top"):
+        text = (SPICE / f"{name}.spice").read_text()
+        text = re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
+        text = re.sub(r'sim_args=\["\$ROOT/build/kw_ctrl_cosim"\]', 'sim_args=["./kw_ctrl_cosim"]', text)
+        texts.append(text)
+    if 'sim_args=["./kw_ctrl_cosim"]' not in texts[2]:
+        raise BenchError("kw_ctrl.spice no longer names $ROOT/build/kw_ctrl_cosim")
+    return "\n".join(texts)
+
+
+def values(text, names):
+    found = {}
+    for name in names:
+        # print names a vector of another plot with that plot's prefix, as
+        # tran1.code1, and meas prints its own result too, to fewer digits.
+        matches = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", text)
+        if not matches:
+            raise BenchError(f"{name} is not printed")
+        try:
+            numbers = [float(match) for match in matches]
+        except ValueError:
+            raise BenchError(f"{name} = {matches} is no number") from None
+        if max(numbers) - min(numbers) > 1e-5 * max(abs(number) for number in numbers):
+            raise BenchError(f"{name} is printed with different values {numbers}")
+        found[name] = numbers[-1]
+    return found
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    if failed := FAILURE.search(log):
+        raise BenchError(f"{name}: {failed[0].strip()}")
+    return log
+
+
+def checked(search):
+    """Every check of the search must hold before its codes are used."""
+    if search["level_margin"] <= 0.3:
+        raise BenchError(f"a logic level read within 30 % of mid-supply ({search['level_margin']:.3f})")
+    if search["steer_margin"] <= 0.9:
+        raise BenchError(f"a trim DAC steering pair is not switched through ({search['steer_margin']:.3f})")
+    if search["hysteresis_error"] >= 0.5:
+        raise BenchError("the held code is not the calibration code moved one LSB to the decision's side")
+    if search["injection_error"] >= 1e-6:
+        raise BenchError("the injected offsets did not reach the comparators")
+    return search
+
+
+def handed_on(search):
+    return "\n".join(f"let {name} = {search[name]!r}" for name in HANDED_ON) + "\n"
+
+
+def main():
+    header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not (header and netlist and folder):
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    folder = Path(folder)
+    common = f".include {header}\n.include {netlist}\n"
+
+    search_text = f"kilnwatch calibration search\n{common}.include {STDCELLS}\n{parents(folder)}\n{body(ROOT / 'benches/calibration_search.sp')}"
+    search = checked(values(run(folder, "search", search_text), HANDED_ON + CHECKS))
+
+    trip_body = body(ROOT / "benches/calibration_trip.sp").replace(".include calibration_values.inc", handed_on(search))
+    if "let vdda_cal" not in trip_body:
+        raise BenchError("calibration_trip.sp has no place for the handed-on values")
+    trip = values(run(folder, "trip", f"kilnwatch calibration trip\n{common}{(SPICE / 'kw_range.spice').read_text()}\n{trip_body}"),
+                  ("residual1_mv", "residual2_mv"))
+
+    print(f"code1 = {search['code1']:g}")
+    print(f"code2 = {search['code2']:g}")
+    print(f"residual1_mv = {trip['residual1_mv']:.6g}")
+    print(f"residual2_mv = {trip['residual2_mv']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+# ==============================================================================
+# test_calibration_bench.py  --  parsing and checks of the calibration bench
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("calibration", ROOT / "benches/calibration.py")
+calibration = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(calibration)
+
+GOOD = {"level_margin": 0.45, "steer_margin": 0.99, "hysteresis_error": 0.0, "injection_error": 0.0}
+
+
+def test_values_read_each_name_once():
+    text = "code1 = 5.000000e+00\nresidual1_mv = 9.300000e-02\n"
+    assert calibration.values(text, ("code1", "residual1_mv")) == {"code1": 5.0, "residual1_mv": 0.093}
+
+
+def test_negative_code_keeps_its_sign():
+    assert calibration.values("code2 = -1.100000e+01\n", ("code2",))["code2"] == -11.0
+
+
+def test_a_measure_and_a_print_of_one_value_agree():
+    text = "vdda_cal            =  1.799898e+00\ntran1.vdda_cal = 1.7998980000e+00\n"
+    assert calibration.values(text, ("vdda_cal",)) == {"vdda_cal": 1.799898}
+
+
+@pytest.mark.parametrize("text", ["", "code1 = 1\ncode1 = 2\n", "code1 = nan-ish\n"])
+def test_missing_twice_or_garbled_value_fails(text):
+    with pytest.raises(calibration.BenchError):
+        calibration.values(text, ("code1",))
+
+
+@pytest.mark.parametrize("name, value", [("level_margin", 0.2), ("steer_margin", 0.5),
+                                         ("hysteresis_error", 1.0), ("injection_error", 1e-3)])
+def test_each_failed_check_stops_the_bench(name, value):
+    with pytest.raises(calibration.BenchError):
+        calibration.checked(GOOD | {name: value})
+
+
+def test_good_search_passes_its_checks():
+    assert calibration.checked(dict(GOOD)) == GOOD
+
+
+def test_handed_on_values_become_control_lines():
+    search = {name: float(index) - 3 for index, name in enumerate(calibration.HANDED_ON)}
+    lines = calibration.handed_on(search).split("\n")
+    assert "let dac_code1 = -1.0" in lines
+    assert "let vdda_cal = 1.0" in lines
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 1e-6",
+                                 "calibration: check failed, injection 1",
+                                 "Error: no such vector x"])
+def test_failure_lines_are_found(log):
+    assert calibration.FAILURE.search("noise\n" + log + "\nmore")
+
+
+def test_plot_prefix_is_accepted():
+    assert calibration.values("tran1.code1 = 5.0e+00\nconst.offset1 = 6.0e-03\n", ("code1", "offset1")) == {"code1": 5.0, "offset1": 0.006}
+
+
+def test_a_longer_name_is_not_taken_for_a_shorter_one():
+    with pytest.raises(calibration.BenchError):
+        calibration.values("dac_code1 = 5\n", ("code1",))
