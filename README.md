@@ -56,7 +56,48 @@ testbench and the controller's place-and-route flow come later (see
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
+as run by `.ci/run` on commit 79ef894, copied unchanged. Every figure in it
+comes from the transistor-level schematic netlists (status "on the
+schematic"). No figure comes from an extracted layout or from the error
+model yet. The last four rows are the project's own rows, and the model,
+logic and flow rows are not built yet. The verdict of that run was
+`SIGNOFF OPEN`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.081 | mV | typical temp=27 | 29.081 | 29.081 | met on the schematic |
+| dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.809 | uV/K | slow_cold temp=-40 | 95.799 | 95.809 | met on the schematic |
+| dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.556 | uV/K | slow_cold temp=125 | 98.52 | 98.556 | met on the schematic |
+| Vbe spread at 27 C, compensated / uncompensated, worst corner, 3 sigma of mismatch (schematic) | at least 0, at most 0.667 | 0.63193 |  | fast_hot temp=27, 3sigma of 20 samples | 0.53589 | 0.63193 | met on the schematic |
+| Vbe spread ratio, stretch goal | at least 0, at most 0.5 | 0.63193 |  | fast_hot temp=27, 3sigma of 20 samples | 0.53589 | 0.63193 | missed on the schematic (stretch) |
+| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.018991 | mV | typical temp=27, sigma of 20 samples | 0.018991 | 0.018991 | met on the schematic |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 |  | mV |  |  |  | not measured |
+| comparator offset before calibration, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.0973 | V | slow_cold temp=-40 | 0.85656 | 1.0973 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.2505 | uA | typical temp=27 | 9.2505 | 9.2505 | met on the schematic |
+| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 68.121 | deg | fast_hot temp=125 | 68.121 | 84.582 | met on the schematic |
+| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 68.116 | deg | fast_hot temp=125 vdd=1.62 | 68.116 | 84.582 | met on the schematic |
+| PTAT current within 1 % of final after the supply ramp | at most 100 | 13.07 | us | slow_cold temp=125 | 11.303 | 13.07 | met on the schematic |
+| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 |  | mV |  |  |  | not measured |
+| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 |  | C |  |  |  | not measured |
+| temperature error, stretch goal (model) | at least -1.5, at most 1.5 |  | C |  |  |  | not measured (stretch) |
+| self-checking bench around the comparator model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing, antenna and placement violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
+| range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
+| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0934 | mV | typical temp=27 | 0.0934 | 0.0934 | met on the schematic |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.981 | mV | typical temp=27 | 0.981 | 0.981 | met on the schematic |
+
+One row is run and not met. comparator_offset gives no value in 4 of its 60
+runs (mismatch samples 10 and 18 at typical, sample 12 at slow_cold and
+fast_hot), and the other 56 runs leave at most 1.41 mV after calibration
+(5.71 mV before). The stretch row vbe_spread_stretch is missed at 0.632
+against 0.5. The datasheet curves are in `doc/datasheet.rst`.
 
 ## 3. Running it
 
@@ -85,12 +126,15 @@ bash .ci/run
 threshold ramp through vbe1) and `make gmid` (the gm/ID tables used for
 sizing, with `characterization/lookup.py`).
 
-CI_TIME
+`.ci/run` took 1272 s (21 minutes) of wall time on the 8-core machine for
+commit 79ef894, almost all of it in `signoff run`. The whole-circuit start-up
+testbench is the longest part, about 7 CPU minutes for each of its 16 runs.
 
 ## 4. Documents
 
 | Document | Content |
 |---|---|
+| doc/datasheet.rst | pins, operation, characteristics and curves |
 | doc/compensation.rst | sizing of Q0's compensation units from the three-corner sweep |
 | doc/design_review.rst | the plan's review findings, fixes and the runs that cover them |
 | doc/failures.rst | every design failure met, with its cause and fix |
