@@ -3,13 +3,14 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/kilnwatch.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches test check signoff startup compensation vth-ramp plots clean
+.PHONY: all gmid rtl benches layout test check signoff startup compensation vth-ramp plots clean
 
-all: gmid rtl benches
+all: gmid rtl benches layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -27,6 +28,15 @@ build/kw_ctrl_cosim: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 benches: build/startup_lv_check.inc
+
+# drawn blocks: kit device cells, then the placed and strapped top cells
+layout: build/gds/kw_bjt_array.gds
+
+build/layout/cells/npn13G2_nx1.gds: layout/cells.py
+	$(KLAYOUT_PYTHON) layout/cells.py build/layout/cells
+
+build/gds/kw_bjt_array.gds: layout/draw.py build/layout/cells/npn13G2_nx1.gds spice/kw_bjt_array.spice spice/kw_mirror.spice
+	$(PYTHON) layout/draw.py build/layout/cells build/gds
 
 build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)
 	$(PYTHON) benches/lv_nodes.py xdut build

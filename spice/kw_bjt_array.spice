@@ -158,15 +158,5 @@ XDC_10  vss vss vss vss npn13G2 Nx=8
 XDC_11  vss vss vss vss npn13G2 Nx=8
 XDC_12  vss vss vss vss npn13G2 Nx=8
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-Cw_q0    q0    vss  80f
-Cw_g0    g0    vss  25f
-Cw_g1    g1    vss  25f
-Cw_g2    g2    vss  25f
-Cw_tie4  tie4  vss  40f
-Cw_tie5  tie5  vss  15f
-Cw_tie6  tie6  vss  15f
 
 .ends kw_bjt_array

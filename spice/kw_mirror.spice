@@ -30,6 +30,4 @@ XC2   ic2  pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8
 XD1   vdda vdda  vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 XD2   vdda vdda  vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 
-* estimated wiring
-Cw_pbias pbias vdda 60f
 .ends kw_mirror
