@@ -32,10 +32,25 @@ class BenchError(Exception):
     pass
 
 
-def body(deck):
-    """The deck without its title and its includes of the project's parents."""
-    lines = deck.read_text().split("\n")[1:]
-    return "\n".join(line for line in lines if not re.match(r"(?i)\.include\s+\.\./spice/", line))
+def body(deck, placeholders=None):
+    """The deck without its title or its includes of the project's parents,
+    with its placeholders filled first and its own includes then written in."""
+    text = deck.read_text()
+    for placeholder, value in (placeholders or {}).items():
+        if placeholder not in text:
+            raise BenchError(f"{deck.name} has no place for {placeholder}")
+        text = text.replace(placeholder, value)
+    lines = []
+    for line in text.split("\n")[1:]:
+        if re.match(r"(?i)\.include\s+\.\./spice/", line):
+            continue
+        own = re.match(r"(?i)\.include\s+(\w+\.inc)\s*$", line)
+        if own:
+            if not (deck.parent / own[1]).is_file():
+                raise BenchError(f"{deck.name} includes {own[1]}, which is missing")
+            line = (deck.parent / own[1]).read_text()
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def parents(folder):
@@ -114,7 +129,7 @@ def main():
     search_text = f"kilnwatch calibration search\n{common}.include {STDCELLS}\n{parents(folder)}\n{body(ROOT / 'benches/calibration_search.sp')}"
     search = checked(values(run(folder, "search", search_text), HANDED_ON + CHECKS))
 
-    trip_body = body(ROOT / "benches/calibration_trip.sp").replace(".include calibration_values.inc", handed_on(search))
+    trip_body = body(ROOT / "benches/calibration_trip.sp", {".include calibration_values.inc": handed_on(search)})
     if "let vdda_cal" not in trip_body:
         raise BenchError("calibration_trip.sp has no place for the handed-on values")
     trip = values(run(folder, "trip", f"kilnwatch calibration trip\n{common}{(SPICE / 'kw_range.spice').read_text()}\n{trip_body}"),

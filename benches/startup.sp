@@ -21,35 +21,13 @@ kilnwatch start-up from a supply ramp, whole circuit
 .param vth_cold_mid=0.5872
 .param vth_mid_hot=0.4911
 
-* supplies through their source resistance
-Vdda  vdda_s 0 pwl(0 0 {ramp} {vdd})
-Rdda  vdda_s vdda 10
-Vddd  vddd_s 0 pwl(0 0 {ramp} {vddd})
-Rddd  vddd_s vddd 10
-
-* clock, reset and static pins through 1 kOhm with 5 ns edges
-Vclk  clk_s 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
-Rclk  clk_s clk 1k
-Vrst  rst_s 0 pwl(0 0 {release} 0 {release+5n} {vddd})
-Rrst  rst_s rst_n 1k
-Vstep step_s 0 0
-Rstep step_s dem_step 1k
-Voff  off_s 0 0
-Roff  off_s comp_off 1k
-
 * threshold pins
 Vth1  vth1_s 0 {vth_cold_mid}
 Rth1  vth1_s vth1 10k
 Vth2  vth2_s 0 {vth_mid_hot}
 Rth2  vth2_s vth2 10k
 
-Xdut vdda vddd 0 clk rst_n dem_step comp_off vth1 vth2 vbe vbe1 vbe2
-+ range1 range0 dem_phase1 dem_phase0 ready kw_top
-
-* sensor ADC sampling capacitance on each output
-Cadc_vbe  vbe  0 2p
-Cadc_vbe1 vbe1 0 2p
-Cadc_vbe2 vbe2 0 2p
+.include top_pins.inc
 
 * After ready, the ADC switches a discharged 2 pF onto vbe1 for 1 us, which
 * must not move the range code.
@@ -58,13 +36,6 @@ Vsmp     smp     0 pwl(0 0 {tadc} 0 {tadc+5n} {vdd} {tadc+1u} {vdd} {tadc+1u+5n}
 Xsmp_rst adc_hold smp_rst 0    0 sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 Xsmp     vbe1     smp     adc_hold 0 sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 Cadc_hold adc_hold 0 2p
-
-* pin loads
-Crange1 range1     0 50f
-Crange0 range0     0 50f
-Cdem1   dem_phase1 0 50f
-Cdem0   dem_phase0 0 50f
-Cready  ready      0 50f
 
 * expected range at this temperature, measurement only
 Bexpect expect 0 v = temper < 30 ? 0 : (temper < 90 ? 1 : 2)

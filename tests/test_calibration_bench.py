@@ -68,3 +68,33 @@ def test_plot_prefix_is_accepted():
 def test_a_longer_name_is_not_taken_for_a_shorter_one():
     with pytest.raises(calibration.BenchError):
         calibration.values("dac_code1 = 5\n", ("code1",))
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+PARTS = ROOT / "tests/cases/deck_parts"
+
+
+def test_placeholder_filled_before_includes_are_read():
+    text = calibration.body(PARTS / "trip.sp", {".include calibration_values.inc": "let code1 = 3\n"})
+    assert "let code1 = 3" in text
+    assert "Vdda vdda 0 1.8" in text
+    assert "kw_top" not in text
+    assert "title line" not in text
+
+
+def test_unfilled_placeholder_is_a_missing_include():
+    with pytest.raises(calibration.BenchError, match="calibration_values.inc"):
+        calibration.body(PARTS / "trip.sp")
+
+
+def test_missing_own_include_fails():
+    with pytest.raises(calibration.BenchError, match="absent.inc"):
+        calibration.body(PARTS / "lost.sp")
+
+
+def test_placeholder_absent_from_deck_fails():
+    with pytest.raises(calibration.BenchError, match="no place"):
+        calibration.body(PARTS / "lost.sp", {".include calibration_values.inc": "let code1 = 3\n"})

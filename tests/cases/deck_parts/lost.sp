@@ -1,0 +1,2 @@
+title line, dropped
+.include absent.inc

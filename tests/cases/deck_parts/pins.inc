@@ -1,0 +1,1 @@
+Vdda vdda 0 1.8
