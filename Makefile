@@ -7,7 +7,7 @@ CONFIG  := signoff/kilnwatch.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches test check signoff startup compensation vth-ramp plots clean
+.PHONY: all gmid rtl benches test check signoff startup compensation vth-ramp trim-lsb plots clean
 
 all: gmid rtl benches
 
@@ -55,6 +55,10 @@ vth-ramp: all
 plots: all
 	signoff sim $(CONFIG) function --corner typical,slow_cold,fast_hot --at temp=-40,-15,10,35,60,85,110,125
 	$(PYTHON) doc/plots.py build/signoff/kilnwatch.sim.function/spec doc/plots
+
+# trim DAC step against temperature at the locked corners
+trim-lsb:
+	$(PYTHON) characterization/trim_lsb.py
 
 # compensation unit sweep over the HBT corner sets
 compensation:

@@ -8,10 +8,39 @@
 .subckt kw_trim_dac t0 t1 t2 t3 t4 t0_n t1_n t2_n t3_n t4_n pbias trim_up trim_down vdda vss
 
 * ------------------------------------------------------------------------------
-* Source
+* Source, flat in temperature
 * ------------------------------------------------------------------------------
-* 0.092 uA (W/L of a mirror unit times 0.184) sets 1 mV a code with the pair's gm
-XS    source pbias vdda vdda sg13_hv_pmos w=1.84u l=20u as=0.63p ad=0.63p ps=4.36u pd=4.36u
+* The pair's gm follows its PTAT tail over VT, so the source must not follow
+* T. Q1-Q4 with XR take I1 and leave I1 - Vbe/R in the diodes, which XO1-XO4
+* copy out of XPA's I1 + Ip. The source is then Ip + Vbe/R. Vbe/R of rhigh
+* falls slowly with T, since rhigh's own TC is negative, and the small PTAT Ip
+* lifts it back.
+
+* I1, 0.17 uA at 27 C: 1.4 times Vbe/R at -40 C, where the margin is least
+XP1   nq     pbias vdda vdda sg13_hv_pmos w=3.36u l=20u as=1.14p ad=1.14p ps=7.4u  pd=7.4u
+* I1 + Ip, Ip 14 nA sets the flat point, same L as XP1 for matching
+XPA   source pbias vdda vdda sg13_hv_pmos w=3.64u l=20u as=1.24p ad=1.24p ps=7.96u pd=7.96u
+
+* four instances a side, since each npn13G2 draws its own 10 % area error;
+* self-heating off, as each carries under 0.1 uA
+XQ1   nq     nq vss vss npn13G2 Nx=1 selft=0
+XQ2   nq     nq vss vss npn13G2 Nx=1 selft=0
+XQ3   nq     nq vss vss npn13G2 Nx=1 selft=0
+XQ4   nq     nq vss vss npn13G2 Nx=1 selft=0
+XO1   source nq vss vss npn13G2 Nx=1 selft=0
+XO2   source nq vss vss npn13G2 Nx=1 selft=0
+XO3   source nq vss vss npn13G2 Nx=1 selft=0
+XO4   source nq vss vss npn13G2 Nx=1 selft=0
+
+* 6.3 MOhm of rhigh, 89 nA of Vbe/R at 27 C, about 1 mV a code with Ip
+XR1   nq     nr1 vss rhigh w=0.5u l=267.5u
+XR2   nr1    nr2 vss rhigh w=0.5u l=267.5u
+XR3   nr2    nr3 vss rhigh w=0.5u l=267.5u
+XR4   nr3    nr4 vss rhigh w=0.5u l=267.5u
+XR5   nr4    nr5 vss rhigh w=0.5u l=267.5u
+XR6   nr5    nr6 vss rhigh w=0.5u l=267.5u
+XR7   nr6    nr7 vss rhigh w=0.5u l=267.5u
+XR8   nr7    vss vss rhigh w=0.5u l=267.5u
 
 * ------------------------------------------------------------------------------
 * Steering pairs
@@ -34,6 +63,7 @@ XD4   trim_down t4_n source vdda sg13_hv_pmos w=32u l=6u ng=16 as=10.88p ad=10.8
 * Estimated wiring
 * ------------------------------------------------------------------------------
 Cw_source  source    vss 8f
+Cw_nq      nq        vss 10f
 Cw_up      trim_up   vss 6f
 Cw_down    trim_down vss 6f
 .ends kw_trim_dac
