@@ -3,6 +3,7 @@
 # comparator.py  --  range comparator offset before and after trim
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -18,13 +19,19 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg1
 # Bench settings
 # ------------------------------------------------------------------------------
 VTH_V       = 0.6        # threshold pin, Q1's Vbe near the 30 C boundary
-SPAN_V      = 0.05       # coarse sweep of vin either side of vth
-COARSE_V    = 0.5e-3     # coarse step
-FINE_SPAN_V = 1e-3       # fine sweep either side of the coarse crossing
-STEP_V      = 10e-6      # fine step, a twentieth of the transition width
+SPAN_V      = 0.05       # sweep of vin either side of vth
+STEP_V      = 25e-6      # a twelfth of the transition width
 WEIGHTS     = (16, 8, 4, 2, 1)
 CODE_SHIFT  = 16         # offset binary u = code + 16
 SOURCE_OHM  = 1000       # driver resistance of every bench pin
+
+# One mirror unit carries 0.5 uA at 27 C and follows T. The window takes the
+# resistor corners and the supply; a dead loop carries nanoamperes.
+UNIT_A      = 0.5e-6
+UNIT_LOW    = 0.6
+UNIT_HIGH   = 1.6
+UNIT_SPREAD = 0.02       # largest change of the unit between analyses at one temperature
+TEMP_STEP   = 10         # C, largest temperature step of a continuation
 
 
 class BenchError(Exception):
@@ -41,15 +48,15 @@ def bit_source(name, bit):
     return f"v{name} {name}_drive 0 {{vddd*{level}}}"
 
 
-def deck(header, netlist):
+def netlist_lines(title, header, netlist, vth):
     lines = [
-        "kilnwatch comparator trim search",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
         f".include {ROOT / 'spice/kw_range.spice'}",
         "",
-        f".param code=0 cal=1 vth={VTH_V}",
+        f".param code=0 cal=1 vth={vth}",
         "",
         "* supplies and pins",
         "vdda   vdda   0 {vdd}",
@@ -59,9 +66,10 @@ def deck(header, netlist):
         f"rvth   vth_drive vth {SOURCE_OHM}",
         f"rvin   vin_drive vin {SOURCE_OHM}",
         "",
-        "* bias from the generator and its mirror",
+        "* bias from the generator and its mirror; one spare unit is read",
         "xbias   ia ib pbias vdda 0 kw_bias",
-        "xmirror pbias ia ib 0 0 0 0 0 0 itail 0 vdda kw_mirror",
+        "xmirror pbias ia ib unit 0 0 0 0 0 itail 0 vdda kw_mirror",
+        "vunit   unit 0 0",
         "",
         "* A start near pbias keeps most operating points off the transient",
         "* fallback, which doubles the run time.",
@@ -85,18 +93,54 @@ def deck(header, netlist):
         "cflop  decision 0 2f",
         "",
         ".control",
-        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth)",
-        "",
-        "* search with both inputs on vth, kept while the decision is low",
+        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) i(vunit)",
+    ]
+    return lines
+
+
+def restart(code, temp=None):
+    """Reload the circuit at a code; ngspice forgets an option temp on reset."""
+    lines = [f"alterparam code = {code}", "reset"]
+    if temp is not None:
+        lines.append(f"option temp = {temp}")
+    return lines
+
+
+def settle(temp, start_temp=None):
+    """An operating point at temp, read at the last point of the analysis.
+
+    With start_temp, the point is reached by a DC sweep of the temperature in
+    steps of at most TEMP_STEP, each point starting from the last one.
+    """
+    if start_temp is None or start_temp == temp:
+        return ["op", "let last = 0"]
+    steps = max(1, math.ceil(abs(temp - start_temp) / TEMP_STEP))
+    return [f"dc temp {start_temp:g} {temp:g} {(temp - start_temp) / steps:.6g}",
+            "let last = length(v(out)) - 1"]
+
+
+def bias_check(label, temp, point=None):
+    """Print the spare mirror unit's current over the last analysis, or at one of its points."""
+    if point is None:
+        lines = ["let unitlow = vecmin(i(vunit))", "let unithigh = vecmax(i(vunit))"]
+    else:
+        lines = [f"let unitlow = i(vunit)[{point}]", "let unithigh = unitlow"]
+    return lines + [f"echo \"bias {label} {temp:g} $&unitlow $&unithigh\""]
+
+
+def search_lines(temp, label="sar", start_temp=None):
+    """The controller's search with both inputs on vth: set each bit, clear it again while the decision is high."""
+    lines = [
+        "alterparam cal = 1",
         "set u = 0",
         f"foreach weight {' '.join(str(weight) for weight in WEIGHTS)}",
         f"  let trialcode = $u + $weight - {CODE_SHIFT}",
         "  set trial = \"$&trialcode\"",
-        "  alterparam code = $trial",
-        "  reset",
-        "  op",
-        "  let outhigh = v(decision) lt 0.5 * v(vddd)",
-        "  echo \"sar $weight $trial $&outhigh\"",
+        *("  " + line for line in restart("$trial")),
+        *("  " + line for line in settle(temp, start_temp)),
+        "  let outhigh = v(decision)[$&last] lt 0.5 * v(vddd)[$&last]",
+        f"  echo \"{label} $weight $trial $&outhigh\"",
+        *("  " + line for line in bias_check(f"{label}$weight", temp, "$&last")),
         "  if outhigh eq 0",
         f"    let kept = $trial + {CODE_SHIFT}",
         "    set u = \"$&kept\"",
@@ -104,40 +148,47 @@ def deck(header, netlist):
         "end",
         f"let finalcode = $u - {CODE_SHIFT}",
         "set final = \"$&finalcode\"",
-        "echo \"final $final\"",
-        "",
-        "* trip points with vin free",
+        f"echo \"{label}final $final\"",
+    ]
+    return lines
+
+
+def trip_lines(name, code, temp, vth, set_temp=False):
+    """One DC sweep of vin with cal low, written for the trip finder."""
+    # One sweep from far below the trip keeps the operating point off the
+    # steep part of the transfer; a second, finer sweep would need a second
+    # operating point there.
+    return [
         "alterparam cal = 0",
+        *restart(code, temp if set_temp else None),
+        f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}",
+        *bias_check(name, temp),
+        "let difference = v(vin) - v(vth)",
+        "let half = 0.5 * v(vdda)",
+        f"wrdata sweep_{name}.txt difference v(out) half",
     ]
-    for name, code in (("before", "0"), ("after", "$final")):
-        lines += [
-            f"alterparam code = {code}",
-            "reset",
-            f"dc vvin {VTH_V - SPAN_V:.6f} {VTH_V + SPAN_V:.6f} {COARSE_V:.3e}",
-            "let half = 0.5 * v(vdda)[0]",
-            "meas dc coarse when v(out)=$&half",
-            f"let low = coarse - {FINE_SPAN_V}",
-            f"let high = coarse + {FINE_SPAN_V}",
-            f"dc vvin $&low $&high {STEP_V:.3e}",
-            "let difference = v(vin) - v(vth)",
-            "let half = 0.5 * v(vdda)",
-            f"wrdata sweep_{name}.txt difference v(out) half",
-        ]
-    lines += [
-        ".endc",
-        ".end",
-    ]
+
+
+def deck(header, netlist, temp):
+    lines = netlist_lines("kilnwatch comparator trim search", header, netlist, VTH_V)
+    lines += ["", "* search with both inputs on vth"]
+    lines += search_lines(temp)
+    lines += ["", "* trip points with vin free"]
+    lines += trip_lines("before", "0", temp, VTH_V)
+    lines += trip_lines("after", "$final", temp, VTH_V)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
-# Search log
+# Log
 # ------------------------------------------------------------------------------
 # Singular matrix and gmin warnings are no failure while the operating point
 # recovers, so only errors and aborted analyses are matched.
 FAILURE    = re.compile(r"^.*(\berror\b|not found|timestep too small|op failed|aborted).*$", re.M | re.I)
-SAR_LINE   = re.compile(r"^sar (\d+) (-?\d+) ([01])$", re.M)
-FINAL_LINE = re.compile(r"^final (-?\d+)$", re.M)
+FALLBACK   = re.compile(r"^Note: Transient op started", re.M)
+NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BIAS_LINE  = re.compile(rf"^bias (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER})$", re.M)
 
 
 def check_log(log):
@@ -146,12 +197,18 @@ def check_log(log):
         raise BenchError(f"ngspice: {failure.group(0).strip()}")
 
 
-def parse_search(log):
+def fallbacks(log):
+    """Operating points that converged only by ngspice's transient fallback."""
+    return len(FALLBACK.findall(log))
+
+
+def parse_search(log, label="sar"):
     """The search steps as (weight, trial code, output high) and ngspice's final code."""
-    steps = [(int(weight), int(trial), high == "1") for weight, trial, high in SAR_LINE.findall(log)]
-    finals = FINAL_LINE.findall(log)
+    steps = [(int(weight), int(trial), high == "1")
+             for weight, trial, high in re.findall(rf"^{label} (\d+) (-?\d+) ([01])$", log, re.M)]
+    finals = re.findall(rf"^{label}final (-?\d+)$", log, re.M)
     if len(steps) != len(WEIGHTS) or len(finals) != 1:
-        raise BenchError(f"search log has {len(steps)} steps and {len(finals)} final codes")
+        raise BenchError(f"search {label} has {len(steps)} steps and {len(finals)} final codes in the log")
     return steps, int(finals[0])
 
 
@@ -164,6 +221,56 @@ def replay_search(steps):
         if not high:
             u += weight
     return u - CODE_SHIFT
+
+
+def searched_code(log, label="sar"):
+    steps, final = parse_search(log, label)
+    replayed = replay_search(steps)
+    if replayed != final:
+        raise BenchError(f"ngspice ended search {label} on code {final}, its steps give {replayed}")
+    return final
+
+
+# ------------------------------------------------------------------------------
+# Bias current
+# ------------------------------------------------------------------------------
+def parse_bias(log):
+    """{label: (temperature, lowest unit current, highest unit current)} in the order printed."""
+    found = {}
+    for label, temp, low, high in BIAS_LINE.findall(log):
+        if label in found:
+            raise BenchError(f"bias {label} is printed twice")
+        found[label] = (float(temp), float(low), float(high))
+    return found
+
+
+def unit_expected(temp):
+    return UNIT_A * (temp + 273.15) / 300.15
+
+
+def check_bias(bias, expected_labels):
+    """Every analysis ran on a live PTAT loop: the spare unit near its PTAT value and steady at one temperature."""
+    missing = [label for label in expected_labels if label not in bias]
+    if missing:
+        raise BenchError(f"no bias current for {', '.join(missing)}")
+    by_temp = {}
+    for label, (temp, low, high) in bias.items():
+        expected = unit_expected(temp)
+        if not UNIT_LOW * expected <= low <= high <= UNIT_HIGH * expected:
+            raise BenchError(f"bias loop dead or off at {label}: mirror unit {low * 1e9:.1f} to {high * 1e9:.1f} nA, "
+                             f"expected about {expected * 1e9:.0f} nA at {temp:g} C")
+        by_temp.setdefault(temp, []).extend((low, high))
+    for temp, currents in by_temp.items():
+        if max(currents) > (1 + UNIT_SPREAD) * min(currents):
+            raise BenchError(f"mirror unit moved from {min(currents) * 1e9:.1f} to {max(currents) * 1e9:.1f} nA "
+                             f"between analyses at {temp:g} C")
+    return {temp: sum(currents) / len(currents) for temp, currents in by_temp.items()}
+
+
+def search_labels(label="sar"):
+    return [f"{label}{weight}" for weight in WEIGHTS]
+
+
 
 
 # ------------------------------------------------------------------------------
@@ -208,36 +315,51 @@ def find_trip(difference, out, threshold):
     return x0 + (threshold - y0) * (x1 - x0) / (y1 - y0)
 
 
+def trip_point(folder, name):
+    return find_trip(*read_sweep(Path(folder) / f"sweep_{name}.txt"))
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def main():
+def environment():
     try:
         header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from None
-    folder = Path(folder)
-    (folder / "comparator.sp").write_text(deck(header, netlist))
+    return header, netlist, Path(folder)
 
-    run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "comparator.sp"], cwd=folder, stdout=subprocess.PIPE,
+
+def corner_temp():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, text=True)
     log = run.stdout
-    (folder / "comparator.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if run.returncode != 0:
         raise BenchError(f"ngspice exited with {run.returncode}")
     check_log(log)
+    return log
 
-    steps, final = parse_search(log)
-    replayed = replay_search(steps)
-    if replayed != final:
-        raise BenchError(f"ngspice ended on code {final}, the search gives {replayed}")
 
-    trips = {}
-    for name in ("before", "after"):
-        difference, out, half = read_sweep(folder / f"sweep_{name}.txt")
-        trips[name] = find_trip(difference, out, half)
+def main():
+    header, netlist, folder = environment()
+    temp = corner_temp()
+    log = simulate(folder, "comparator", deck(header, netlist, temp))
 
-    print(f"trim code {final}, trip {trips['before'] * 1e3:+.3f} mV at code 0, {trips['after'] * 1e3:+.3f} mV after")
+    check_bias(parse_bias(log), search_labels() + ["before", "after"])
+    final = searched_code(log)
+    trips = {name: trip_point(folder, name) for name in ("before", "after")}
+
+    print(f"trim code {final}, trip {trips['before'] * 1e3:+.3f} mV at code 0, {trips['after'] * 1e3:+.3f} mV after, "
+          f"{fallbacks(log)} operating points by transient fallback")
     print(f"offset_before_mv = {abs(trips['before']) * 1e3:.4f}")
     print(f"offset_after_mv = {abs(trips['after']) * 1e3:.4f}")
 

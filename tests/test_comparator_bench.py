@@ -89,7 +89,7 @@ sar 8 8 1
 sar 4 4 0
 sar 2 6 1
 sar 1 5 0
-final 5
+sarfinal 5
 """
 
 
@@ -100,7 +100,7 @@ def test_search_of_known_offset():
 
 
 def test_negative_offset_gives_negative_code():
-    log = "sar 16 0 1\nsar 8 -8 0\nsar 4 -4 1\nsar 2 -6 1\nsar 1 -7 0\nfinal -7\n"
+    log = "sar 16 0 1\nsar 8 -8 0\nsar 4 -4 1\nsar 2 -6 1\nsar 1 -7 0\nsarfinal -7\n"
     steps, final = comparator.parse_search(log)
     assert comparator.replay_search(steps) == final == -7
 
@@ -112,11 +112,68 @@ def test_inverted_decisions_are_caught():
         comparator.replay_search(steps)
 
 
-@pytest.mark.parametrize("log", ["", KNOWN_SEARCH.replace("final 5\n", ""), KNOWN_SEARCH.replace("sar 2 6 1\n", ""),
+def test_search_is_read_by_its_label():
+    log = KNOWN_SEARCH.replace("sar", "cold_sar") + KNOWN_SEARCH.replace("sar", "hot_sar").replace("sar 16 0 0", "sar 16 0 1")
+    assert comparator.searched_code(log, "cold_sar") == 5
+    with pytest.raises(comparator.BenchError):
+        comparator.searched_code(log, "hot_sar")
+
+
+def test_final_code_that_disagrees_with_the_steps_fails():
+    with pytest.raises(comparator.BenchError):
+        comparator.searched_code(KNOWN_SEARCH.replace("sarfinal 5", "sarfinal 4"))
+
+
+@pytest.mark.parametrize("log", ["", KNOWN_SEARCH.replace("sarfinal 5\n", ""), KNOWN_SEARCH.replace("sar 2 6 1\n", ""),
                                  KNOWN_SEARCH.replace("sar 4 4 0", "sar 4 4 x")])
 def test_missing_or_garbled_search_fails(log):
     with pytest.raises(comparator.BenchError):
         comparator.parse_search(log)
+
+
+# ------------------------------------------------------------------------------
+# Bias current
+# ------------------------------------------------------------------------------
+LIVE = "bias sar16 27 5.0087E-07 5.0087E-07\nbias before 27 5.0080E-07 5.0090E-07\nbias after -40 3.8998E-07 3.9002E-07\n"
+
+
+def test_live_loop_passes_and_gives_the_unit_at_each_temperature():
+    units = comparator.check_bias(comparator.parse_bias(LIVE), ["sar16", "before", "after"])
+    assert units[27.0] == pytest.approx(5.0086e-7, rel=1e-4)
+    assert units[-40.0] == pytest.approx(3.9e-7, rel=1e-4)
+
+
+def test_expected_unit_is_ptat():
+    assert comparator.unit_expected(27) == pytest.approx(0.5e-6)
+    assert comparator.unit_expected(125) / comparator.unit_expected(-40) == pytest.approx(398.15 / 233.15)
+
+
+@pytest.mark.parametrize("line", ["bias after 27 2.3E-09 2.5E-09",      # dead loop
+                                  "bias after 27 4.7E-07 3.39E-06",     # loop off its point during a sweep
+                                  "bias after 27 1.2E-06 1.2E-06"])     # twice the PTAT current
+def test_dead_or_wrong_loop_fails(line):
+    log = LIVE.replace("bias after -40 3.8998E-07 3.9002E-07", line)
+    with pytest.raises(comparator.BenchError):
+        comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
+
+
+def test_unit_that_moves_between_analyses_fails():
+    log = LIVE.replace("bias before 27 5.0080E-07 5.0090E-07", "bias before 27 5.2000E-07 5.2000E-07")
+    with pytest.raises(comparator.BenchError):
+        comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
+
+
+@pytest.mark.parametrize("log", [LIVE.replace("bias before", "bias after"),      # printed twice
+                                 LIVE.replace("bias sar16 27 5.0087E-07 5.0087E-07\n", ""),
+                                 LIVE.replace("5.0080E-07 5.0090E-07", " ")])     # garbled, then missing
+def test_missing_or_garbled_bias_fails(log):
+    with pytest.raises(comparator.BenchError):
+        comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
+
+
+def test_fallbacks_are_counted():
+    assert comparator.fallbacks("Note: Transient op started\nx\nNote: Transient op started\n") == 2
+    assert comparator.fallbacks(LIVE) == 0
 
 
 # ------------------------------------------------------------------------------
@@ -140,11 +197,25 @@ def test_bits_are_twos_complement(code):
 
 
 def test_deck_includes_cells_and_parent():
-    text = comparator.deck("/run/header.spice", "/run/cells.spice")
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", 27)
     assert ".include /run/header.spice" in text
     assert ".include /run/cells.spice" in text
     assert "kw_range.spice" in text
     assert text.count("kw_level_up") == 6
+
+
+def test_deck_checks_the_bias_after_every_analysis():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", 27)
+    analyses = len(re.findall(r"(?m)^\s*(op|dc)\b", text))
+    assert analyses == 3
+    assert text.count("echo \"bias ") == analyses
+    assert "option temp" not in text
+
+
+def test_settle_steps_the_temperature_from_the_corner():
+    assert comparator.settle(-40, 27)[0] == "dc temp 27 -40 -9.57143"
+    assert comparator.settle(125, 27)[0] == "dc temp 27 125 9.8"
+    assert comparator.settle(27, 27)[0] == comparator.settle(27)[0] == "op"
 
 
 # ------------------------------------------------------------------------------
