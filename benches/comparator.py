@@ -107,29 +107,30 @@ def restart(code, temp=None):
 
 
 def settle(temp, start_temp=None):
-    """An operating point at temp, read at the last point of the analysis.
+    """An operating point at temp, and the index of its point in the analysis ("" for an op).
 
     With start_temp, the point is reached by a DC sweep of the temperature in
     steps of at most TEMP_STEP, each point starting from the last one.
     """
     if start_temp is None or start_temp == temp:
-        return ["op", "let last = 0"]
+        return ["op"], ""
     steps = max(1, math.ceil(abs(temp - start_temp) / TEMP_STEP))
     return [f"dc temp {start_temp:g} {temp:g} {(temp - start_temp) / steps:.6g}",
-            "let last = length(v(out)) - 1"]
+            "let last = length(v(out)) - 1"], "[$&last]"
 
 
-def bias_check(label, temp, point=None):
+def bias_check(label, temp, index=""):
     """Print the spare mirror unit's current over the last analysis, or at one of its points."""
-    if point is None:
-        lines = ["let unitlow = vecmin(i(vunit))", "let unithigh = vecmax(i(vunit))"]
+    if index:
+        lines = [f"let unitlow = i(vunit){index}", "let unithigh = unitlow"]
     else:
-        lines = [f"let unitlow = i(vunit)[{point}]", "let unithigh = unitlow"]
+        lines = ["let unitlow = vecmin(i(vunit))", "let unithigh = vecmax(i(vunit))"]
     return lines + [f"echo \"bias {label} {temp:g} $&unitlow $&unithigh\""]
 
 
 def search_lines(temp, label="sar", start_temp=None):
     """The controller's search with both inputs on vth: set each bit, clear it again while the decision is high."""
+    analysis, index = settle(temp, start_temp)
     lines = [
         "alterparam cal = 1",
         "set u = 0",
@@ -137,10 +138,10 @@ def search_lines(temp, label="sar", start_temp=None):
         f"  let trialcode = $u + $weight - {CODE_SHIFT}",
         "  set trial = \"$&trialcode\"",
         *("  " + line for line in restart("$trial")),
-        *("  " + line for line in settle(temp, start_temp)),
-        "  let outhigh = v(decision)[$&last] lt 0.5 * v(vddd)[$&last]",
+        *("  " + line for line in analysis),
+        f"  let outhigh = v(decision){index} lt 0.5 * v(vddd){index}",
         f"  echo \"{label} $weight $trial $&outhigh\"",
-        *("  " + line for line in bias_check(f"{label}$weight", temp, "$&last")),
+        *("  " + line for line in bias_check(f"{label}$weight", temp, index)),
         "  if outhigh eq 0",
         f"    let kept = $trial + {CODE_SHIFT}",
         "    set u = \"$&kept\"",

@@ -213,9 +213,15 @@ def test_deck_checks_the_bias_after_every_analysis():
 
 
 def test_settle_steps_the_temperature_from_the_corner():
-    assert comparator.settle(-40, 27)[0] == "dc temp 27 -40 -9.57143"
-    assert comparator.settle(125, 27)[0] == "dc temp 27 125 9.8"
-    assert comparator.settle(27, 27)[0] == comparator.settle(27)[0] == "op"
+    assert comparator.settle(-40, 27)[0][0] == "dc temp 27 -40 -9.57143"
+    assert comparator.settle(125, 27)[0][0] == "dc temp 27 125 9.8"
+    assert comparator.settle(27, 27) == comparator.settle(27) == (["op"], "")
+
+
+def test_an_operating_point_is_read_without_an_index():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", 27)
+    assert "let outhigh = v(decision) lt 0.5 * v(vddd)" in text
+    assert "[$&last]" not in text
 
 
 # ------------------------------------------------------------------------------
