@@ -125,6 +125,73 @@ as input redirection (``lt`` is used instead). A ``let`` counter lost its
 value after the first analysis, so the search keeps its state in ``set``
 variables.
 
+3.6 Comparator runs with no value
+---------------------------------
+
+In the first cut, comparator_offset gave no value in 4 of its 60 runs. A rerun
+of the first cut's bench (``signoff sim signoff/kilnwatch.toml comparator
+--corner typical --samples 20 -j 2``, and the same at slow_cold and fast_hot)
+gave no value in typical samples 10 and 18 and slow_cold samples 1, 18 and 19,
+while slow_cold and fast_hot sample 12 passed. Every case traces to the
+operating point of kw_bias after a ``reset``.
+
+- Typical sample 10: the fine sweep after calibration started from a new
+  operating point, which landed in the loop's zero-current state. The output
+  stayed at 2.3 mV over the whole sweep.
+- Typical sample 18: the fine sweep at code 0 started from a transient
+  fallback that left the output at 1.43 V, 1 mV below the trip, so the sweep
+  began high.
+- Slow_cold sample 1: the sweep at the calibrated code ran on a dead loop.
+- Slow_cold samples 18 and 19: the transient fallback itself failed
+  ("timestep too small" at xbias.xqa1, after the HBT self-heating limiter
+  received NaN), so ngspice stopped.
+
+The testbench now makes one DC sweep per code, from 50 mV below the threshold
+in 25 uV steps, so that no operating point is sought on the steep part of the
+transfer. A spare mirror unit is read after every analysis. The run gives no
+figure when that current is outside 0.6 to 1.6 times the PTAT value
+(0.5 uA at 27 C) or moves by more than 2 % between analyses at one
+temperature. With the same kw_bias, typical gave 18 of 20 values, and the two
+misses are that check (sample 10, the loop collapsed in the middle of the
+sweep at code 0; sample 15, dead at the first search step). Slow_cold and
+fast_hot gave 20 of 20. These remaining misses need a bias loop with no
+zero-current DC state.
+
+3.7 Trim step grows with temperature
+------------------------------------
+
+With the DAC source on pbias, the step followed the PTAT current while the
+pair's gm stayed flat (a PTAT tail in weak inversion). ``make trim-lsb``
+(typical) gave 0.780, 1.000, 1.214 and 1.341 mV a code at -40, 27, 90 and
+125 C, a ratio of 1.556 from -40 to 90 C. A code found cold then leaves 56 %
+of the cold offset uncorrected at 90 C. The source is now the sum of a small
+PTAT part and Vbe over an rhigh resistor, made by subtracting a diode copy
+(I1 - Vbe/R) from I1 + Ip. This gives 0.971, 1.002, 1.004 and 0.995 mV a code
+at the same temperatures, and a range of +14.8 to -16.2 mV. At slow_cold and
+fast_hot the characterization gives 1.25 to 1.30 and 0.80 to 0.83 mV a code,
+because its ideal PTAT reference does not follow the resistor corner. In the
+circuit the tail follows the resistor of kw_bias, so the step moves only with
+the ratio of the two resistors (about 6 % at the bcs sheet resistances). The
+hot-trip testbench (``signoff sim signoff/kilnwatch.toml comparator_hot_trip
+--corner typical --samples 20 -j 2``) then leaves at most 1.50 mV after a cold
+calibration and 1.21 mV after a hot one. A follower that forces Vbe across R was rejected,
+because the gate of its hv NMOS would sit at Vbe + Vgs, about 1.6 V at
+slow_cold and -40 C, which leaves the PTAT source that feeds it no headroom
+at 1.62 V.
+
+3.8 Operating point at -40 C in the hot-trip testbench
+------------------------------------------------------
+
+A plain operating point at -40 C after each ``reset`` failed in every search
+step of typical sample 1 ("timestep too small" at xbias.xqa1). The search now
+reaches its temperature by a DC sweep of the temperature from 27 C in steps
+of at most 10 K, each point starting from the last. With the bias
+self-heating switched off in a copy of the netlist, the sweep took 18 s
+against 30 s for plain operating points, which fell back to transient ones.
+With the kw_bias of this branch, 2 of 20 runs still give no value: the loop
+ends 10 to 16 % above its PTAT current at -40 C in some search steps
+(samples 16 and 17), and the current check stops the run.
+
 4. Controller
 =============
 
