@@ -71,8 +71,8 @@ the row says so, and the part stands in ``signoff/pending``.
      - A sample calibrated at -40 C trips 3.5 mV off at 90 C, because the
        trim LSB follows the PTAT tail.
      - costs margin
-     - Kept and measured once.
-     - a cold-calibration, hot-trip run, not built yet
+     - Kept, then mended by a temperature-flat trim step (finding 16).
+     - comparator_hot_trip
    * - 8
      - The CPU budget of the first plan did not close on two cores.
      - could stop CI
@@ -110,9 +110,12 @@ Each is entered below with what was done about it.
        resistors give about 5.9 C at 125 C, against the 3 C limit, and the
        locked corners pair them so that they cancel.
      - blocks temperature_error
-     - The error model must add both crossed HBT and resistor cases and
-       hold 3 C there. Not built yet.
-     - listed in ``signoff/pending`` until the model exists
+     - The locked corners now cross them (slow_cold: wcs HBTs with bcs
+       resistors, fast_hot: bcs HBTs with wcs resistors), R has an rppd
+       body, and the compensation unit is sized on the crossed pairs
+       (finding 10 below).
+     - every transistor row at the crossed corners; temperature_error when
+       the error model exists (listed in ``signoff/pending``)
    * - 2
      - No row checks the trim codes that the real controller finds with the
        real comparators. A polarity slip between kw_ctrl and kw_range ends
@@ -142,6 +145,97 @@ Each is entered below with what was done about it.
        mismatch sample, so the sample's own shift drops out of both ranges
        and a design with a true ratio of 0.68 passes.
      - blocks vbe_spread
-     - Still open. One run is one mismatch sample, so a total over samples
-       cannot be formed inside the bench.
-     - listed in ``signoff/pending``
+     - One run holds 20 replicas of bias, mirror, Q0 and its units, so
+       each total is formed over 20 mismatch draws inside the run (finding
+       12 below).
+     - vbe_spread, vbe_spread_stretch (two samples a corner)
+
+3. Review of the first cut
+==========================
+
+The first cut was run again at corners that the locked limits did not hold,
+and the changed plan was reviewed by reading and arithmetic. The findings and
+what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Resistor and HBT corners cancel in the first locked pairs. Q0's Vbe
+       at 125 C moves +13.9 mV with wcs HBTs and bcs resistors and
+       -11.6 mV with the opposite pair.
+     - blocks temperature_error
+     - Crossed locked corners. R on an rppd body with an rsil and rhigh
+       pair that cancels the first-order TC. Compensation unit sized on the
+       crossed pairs.
+     - function rows and every whole-circuit row at the crossed corners;
+       the sizing sweep in the compensation note; temperature_error when
+       the model exists
+   * - 11
+     - kw_bias keeps a zero-current DC solution, so comparator_offset loses
+       four runs after a reset and the opamp bench reaches its operating
+       point only by the transient fallback.
+     - blocks comparator_offset
+     - A start-up with no zero-current DC solution. HBT self-heating off in
+       kw_bias, which stays schematic.
+     - bias_dc (plain operating point from the dead state), bias_restart,
+       comparator_offset with a value in every run
+   * - 12
+     - The spread ratio is taken inside one mismatch sample.
+     - blocks vbe_spread
+     - 20 replicas a run, totals of mean plus and minus 3 sigma over the HBT
+       sets, two samples a corner.
+     - vbe_spread, vbe_spread_stretch
+   * - 13
+     - No run calibrates cold and trips hot.
+     - costs margin
+     - A project row that calibrates at -40 C and trips at 90 C, and
+       calibrates at 125 C and trips at 30 C.
+     - comparator_hot_trip
+   * - 14
+     - The error budget was priced at 27 C. At 125 C the crossed corner
+       comes to about 7 C on the first cut and about 4.7 C at the floor of
+       this kit.
+     - blocks temperature_error
+     - The design goes to the floor (rppd-bodied R, Q0 of 32 instances,
+       unit count set at each range's hot end).
+     - temperature_error when the model exists, with its attempts in the
+       failure notes
+   * - 15
+     - The spread totals carry mismatch that compensation does not remove,
+       and one dead replica in a run without compensation makes the ratio
+       nearly zero.
+     - blocks vbe_spread; a wrong pass
+     - Q0 of 32 instances. A replica whose Q0 current is more than 20 %
+       off the median voids the run.
+     - vbe_spread; the spread script's tests, one of which plants a dead
+       replica
+   * - 16
+     - With PTAT DAC and tail currents the trim LSB grows 1.56 times from
+       -40 to 90 C.
+     - blocks comparator offset in use
+     - The trim DAC source is a small PTAT part plus Vbe over an rhigh
+       resistor, so the step stays between 0.97 and 1.00 mV a code from
+       -40 to 125 C (``make trim-lsb``, typical, no mismatch).
+     - comparator_hot_trip; comparator_offset
+   * - 17
+     - The start-up proofs began inside the operating basin, and the
+       weakest start-up corner left the locked set.
+     - a wrong pass
+     - bias_dc starts from the dead state. The same-direction pairs and a
+       slow supply sweep are crossing runs.
+     - bias_dc; the crossing runs
+   * - 18
+     - Self-heating switched off in the schematic returns in the extracted
+       array, with the NaN that stopped the slow_cold, -40 C point.
+     - voided runs on the extracted core
+     - The drawn array keeps the kit's default self-heating, and every
+       bench that holds it converges at slow_cold, -40 C.
+     - function, core_match and startup on the extracted array
+
