@@ -12,7 +12,7 @@ XA2   ia   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8
 XB1   ib   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 XB2   ib   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 
-* Q0
+* Q0, one unit: two would need units of 50 instead of 40 for the same spread
 XQ0   iq0  pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 
 * rotated groups
