@@ -66,23 +66,78 @@ converge at several corners and samples, or converged to the zero-current
 state (14.7 mV or 0.03 mV of dVbe). Turning off HBT self-heating, rshunt and a
 nodeset on pbias, ia and ib did not fix it at every corner, and the nodeset
 broke the 27 C point. The function, vbe_spread and core_match testbenches
-therefore settle the circuit from a 10 us supply ramp in an 80 us transient
-and read the last point, which agrees with ``.op`` to 0.01 uV where ``.op``
-converges.
+therefore settle the circuit from a 10 us supply ramp in a transient and read
+its end, which agrees with ``.op`` to 0.01 uV where ``.op`` converges.
 
 2.2 Values rounded between runs
 -------------------------------
 
 Values carried from one run to the next through string variables and
 ``meas`` lost digits (6 to 7 significant). The spread testbench now copies the
-vectors between plots.
+vectors between plots and prints its table with 12 digits.
 
 2.3 Compensation switched off inside one transient
 --------------------------------------------------
 
 Switching the compensation units off in the middle of a transient left their
-floating tie nodes charging slowly, so Vbe crept. Each on and off point is now
-its own run from the supply ramp.
+floating tie nodes charging slowly, so Vbe crept. The spread testbench holds
+the units off from the supply ramp and only switches them in, which settles
+to 1 uV within 10 us of the end of the enable edge.
+
+2.4 Transients started from an operating point at full supply
+-------------------------------------------------------------
+
+The supply and control sources carried a dc value beside their ramp, and
+ngspice solves the initial operating point of a transient with the dc value.
+Every "ramp" therefore started from an operating point of the whole loop at
+full supply, which took 2,181 Newton iterations of gmin stepping in the
+20-replica spread deck, and then dropped the supply to 0 V at the first time
+step. The sources in ``benches/core_bench.inc`` carry only the ramp, so the
+initial point is the unpowered circuit.
+
+2.5 Run time of the 20-replica spread deck
+------------------------------------------
+
+The first 20-replica deck (Q0 of 32 instances, units of 28 instances) took
+5.5 core-minutes a sample with six transients, against a budget of 4. The
+deck now uses KLU, a 1 us step limit and one transient per HBT set (the units
+are switched in part way). With units of 40 instances the six runs of the
+row took 1,090 s of CPU, about 3.0 core-minutes a sample (``signoff sim
+signoff/kilnwatch.toml vbe_spread --corner typical,slow_cold,fast_hot -j 2``).
+
+2.6 Timestep too small when the units are switched in
+-----------------------------------------------------
+
+With a 1 us enable edge the typical run stopped at 30.24 us, and with a 5 us
+edge both slow_cold runs stopped at 26.5 us, in each case with "timestep too
+small" in one replica's Q0 or unit instance. The tie nodes sit near Vbe while
+the units are off, and grounding them pulls Q0 down to about 0.2 V. The first
+failure went unnoticed, because ngspice carried on and the deck printed a
+table from the truncated run. The enable edge is now 15 us, which keeps Q0
+above 0.44 V during the dip, and the deck lists each run's end time, which the
+post script checks. The function and core_match testbenches print no figure
+when their transient stops short.
+
+2.7 Spurious solutions in the compensation sweep
+------------------------------------------------
+
+The sweep of a lone diode-connected instance with self-heating gave currents
+that jumped sign below 0.5 V at bcs and 90 C, and stopped at 0.21 V at wcs and
+125 C, and with units of several mA at the top of the range it met the same
+trouble as the testbenches. The sweep now runs with self-heating off (its
+currents dissipate a few uW at most) over a window that follows the
+temperature.
+
+2.8 Spread ratio of the totals above 0.667
+------------------------------------------
+
+With Q0 of 32 instances, units of 28 instances of Nx = 8 gave a spread ratio
+of about 0.675 at typical (second sample), against 0.667. The totals carry
+6 sigma of mismatch, and the largest part is the bias current (sigma 2.6 to
+2.8 % across the 20 replicas, from Qa:Qb and the op-amp offset), which the
+compensation raises by about 1.2 times. The sweep now takes that measured
+sigma, and the unit was raised to 40 instances (0.575 to 0.600 on the
+transistors).
 
 3. Range comparator
 ===================
