@@ -9,7 +9,7 @@ kilnwatch vbe_spread: Q0 Vbe of 20 replicas over the HBT corner sets
 .include ../spice/kw_comp_switch.spice
 .include core_bench.inc
 
-* KLU halves the run time of this deck of about 8,000 HBTs
+* KLU halves the run time of this deck of about 8,500 HBTs
 .options klu
 
 * ------------------------------------------------------------------------------
