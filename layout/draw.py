@@ -238,8 +238,8 @@ def bjt_array(cells):
             core[base] += 1
         elif nx == 8 and dummy:
             unit_dummies += 1
-        elif nx == 8 and collector == emitter and base == "q0":
-            units[emitter] += 1
+        elif nx == 8 and collector == emitter and base != "vss":
+            units[(emitter, base)] += 1
         else:
             raise SystemExit(f"kw_bjt_array: no place for {name} {nets}")
 
@@ -262,8 +262,14 @@ def bjt_array(cells):
     core_tracks = {"vss": (0.0, EMITTER_TRACK)}
     for net, track_y in zip(sorted(core), STRAP_TRACKS):
         core_tracks[net] = (track_y, TRACK)
-    unit_tracks = {"q0": (STRAP_TRACKS[0], TRACK), "vss": (STRAP_TRACKS[4], TRACK)}
-    for net, track_y in zip(sorted(units), EMITTER_TRACKS):
+    emitters = sorted({emitter for emitter, _ in units})
+    bases = sorted({base for _, base in units}, key=lambda net: (net != "q0", net))
+    if len(emitters) > len(EMITTER_TRACKS) or len(bases) > len(STRAP_TRACKS) - 1:
+        raise SystemExit(f"kw_bjt_array: no tracks for units on {emitters} and {bases}")
+    unit_tracks = {"vss": (STRAP_TRACKS[4], TRACK)}
+    for net, track_y in zip(bases, STRAP_TRACKS[:4] + STRAP_TRACKS[5:]):
+        unit_tracks[net] = (track_y, TRACK)
+    for net, track_y in zip(emitters, EMITTER_TRACKS):
         unit_tracks[net] = (track_y, EMITTER_TRACK)
 
     nx1, nx8, tap = cells["npn13G2_nx1"], cells["npn13G2_nx8"], cells["ptap1"]
@@ -290,7 +296,8 @@ def bjt_array(cells):
             for c in range(per_row + 2):
                 x = unit_x0 + c * NPN_PITCH_X[8]
                 if 0 < c <= per_row:
-                    npn(canvas, tracks, nx8, 8, x, y, nets[c - 1], "q0", nets[c - 1], unit_tracks)
+                    emitter, base = nets[c - 1]
+                    npn(canvas, tracks, nx8, 8, x, y, emitter, base, emitter, unit_tracks)
                 else:
                     npn(canvas, tracks, nx8, 8, x, y, "vss", "vss", "vss", unit_tracks)
             substrate_tap(canvas, tracks, tap, left_edge, y, unit_tracks)
