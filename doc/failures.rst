@@ -306,3 +306,37 @@ carries the current.
 Reading vth1 exactly at the falling edge of cal caught a 14 mV kick from the
 input switches (0.5733 V against 0.5872 V). The calibration testbench reads
 the pins and pbias 1 us before that edge.
+
+6. Drawn core
+=============
+
+6.1 pSD rings of neighbouring npn13G2 cells
+-------------------------------------------
+
+The first array placed npn13G2 cells at a pitch of 7.0 x 7.4 um. The pSD rings
+of neighbouring cells were 0.30 and 0.29 um apart, under the 0.31 um of
+pSD.b, and DRC reported 168 places. The pitch is now 7.1 x 7.5 um.
+
+6.2 Dummy emitters left open
+----------------------------
+
+LVS found 40 npn13G2 with an unconnected emitter. Every terminal of a dummy is
+vss, and the script joined collector and base on the strap but took the
+emitter to its track only when it differed from the base. A dummy's collector
+is now also strapped to its emitter on Metal2.
+
+6.3 Metal2 end enclosure on a narrow collector
+----------------------------------------------
+
+The collector strip of an Nx = 1 cell is 0.24 um high. The Metal2 tie from
+emitter to collector ended below the top of its Via1 there (M2.c1, 28
+places). The tie now ends 0.05 um beyond the via on every cell.
+
+6.4 Separate wells in the mirror row
+------------------------------------
+
+hv PMOS cells placed 0.7 um apart left their NWell and ThickGateOx regions
+separate (TGO.e, NW.b1), and the kit's ntap1 cell brought nBuLay that broke
+NBL.c and NBL.d. The PMOS cells now abut so that their wells merge, and an n+
+tie drawn along the bottom of the row inside the merged well holds every P+
+region within the 20 um of LU.a.
