@@ -37,7 +37,7 @@ def draw(gds, png):
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
     (x0, y0), (x1, y1) = top.bounding_box()
     width = 7.0
-    figure, axes = plt.subplots(figsize=(width, max(2.0, width * (y1 - y0) / (x1 - x0))), dpi=110)
+    figure, axes = plt.subplots(figsize=(width, max(2.6, 0.8 + width * (y1 - y0) / (x1 - x0))), dpi=110)
     for layer, name, colour in LAYERS:
         if layer in shapes:
             axes.add_collection(PolyCollection(shapes[layer], facecolors=colour, edgecolors="none",
@@ -47,8 +47,8 @@ def draw(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), fontsize=6, ncol=8, frameon=False)
+    axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um", pad=16)
+    axes.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), fontsize=6, ncol=8, frameon=False)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
