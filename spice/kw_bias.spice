@@ -25,20 +25,22 @@ XQA7  ia   ia   vss vss npn13G2 Nx=1
 XQA8  ia   ia   vss vss npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
-* R, rsil : rhigh = 0.74 : 1 so the first-order TCs cancel
+* R, rppd body, rhigh and rsil cancel its first-order TC
 * ------------------------------------------------------------------------------
 
-* 23.3 kOhm, +3100 ppm/K
-XRS1  ib   nr1  vss rsil  w=0.5u l=216.7u
-XRS2  nr1  nr2  vss rsil  w=0.5u l=216.7u
-XRS3  nr2  nr3  vss rsil  w=0.5u l=216.7u
-XRS4  nr3  nr4  vss rsil  w=0.5u l=216.7u
-XRS5  nr4  nr5  vss rsil  w=0.5u l=216.7u
-XRS6  nr5  nr6  vss rsil  w=0.5u l=216.7u
-XRS7  nr6  nr7  vss rsil  w=0.5u l=216.7u
-XRS8  nr7  nrh  vss rsil  w=0.5u l=216.7u
-* 31.4 kOhm, -2300 ppm/K
-XRH   nrh  nqb  vss rhigh w=1u   l=21.27u
+* R = 54.75 kOhm at 27 C typical (nf*VT*ln8 / 1 uA), tc1 0, tc2 +0.52 ppm/K^2
+* corner factors at 27 C: bcs 0.890, wcs 1.110 (0.888 and 1.112 at -40 C)
+* rppd body, 92 % of R: the kit's lowest-spread type (+-10 %, +170 ppm/K)
+XRP1  ib   nr1  vss rppd  w=1u   l=48.85u
+XRP2  nr1  nr2  vss rppd  w=1u   l=48.85u
+XRP3  nr2  nr3  vss rppd  w=1u   l=48.85u
+XRP4  nr3  nrs  vss rppd  w=1u   l=48.85u
+* rsil, 0.5 % of R, kept short because it only widens the spread. It is the
+* fine TC adjustment, 0.4 ppm/K a square against -57 ppm/K for rhigh.
+XRS   nrs  nrh  vss rsil  w=0.5u l=20u
+* rhigh, 7.3 % of R, cancels the +170 ppm/K of the body, the rsil and the
+* -950 ppm/K of the rppd contacts
+XRH   nrh  nqb  vss rhigh w=2u   l=5.51u
 
 * ------------------------------------------------------------------------------
 * Qb, 64 instances
