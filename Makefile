@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/kilnwatch.toml
+DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
@@ -48,8 +49,9 @@ build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration whole: the drawn blocks, then the front end
 signoff: all
-	signoff run $(CONFIG)
+	set -e; for config in $(DRAWN) $(CONFIG); do signoff run $$config; done
 
 check: test signoff
 
@@ -65,6 +67,7 @@ vth-ramp: all
 plots: all
 	signoff sim $(CONFIG) function --corner typical,slow_cold,fast_hot --at temp=-40,-15,10,35,60,85,110,125
 	$(PYTHON) doc/plots.py build/signoff/kilnwatch.sim.function/spec doc/plots
+	$(PYTHON) layout/plot.py build/gds doc/plots
 
 # trim DAC step against temperature at the locked corners
 trim-lsb:

@@ -11,10 +11,12 @@ temperature ranges. ΔVbe comes from a separate, uncompensated pair built from
 three rotating groups. Two continuous-time comparators choose the range, and a
 small controller on sg13g2_stdcell calibrates their offset after reset.
 
-This is a first cut. Every analog block is transistors and simulated from its
-schematic. The core is not drawn yet, and the error model, the logic
-testbench and the controller's place-and-route flow come later (see
-`signoff/pending`).
+Every analog block is transistors. The BJT array and the mirror bank are
+drawn in common centroid by a script from the kit's device cells, pass DRC
+and LVS, and are simulated from their extracted netlists in every bench that
+holds them. The other blocks are simulated from their schematics. The error
+model, the logic testbench and the controller's place-and-route flow come
+later (see `signoff/pending`).
 
 ## 1. Block diagram
 
@@ -53,6 +55,7 @@ testbench and the controller's place-and-route flow come later (see
 | kw_level_up, kw_level_down | spice/kw_level_*.spice | vddd to vdda and back |
 | kw_core, kw_range, kw_top | spice/ | parents that only connect leaves |
 | kw_ctrl | rtl/kw_ctrl.sv, spice/kw_ctrl.spice | controller in SystemVerilog, run in ngspice through d_cosim |
+| layout | layout/cells.py, layout/draw.py | kit device cells, then the drawn kw_bjt_array and kw_mirror |
 
 ## 2. Results
 
@@ -114,7 +117,9 @@ Two commands do all the set-up on a fresh machine. The first runs the main
 job, the whole circuit from a supply ramp at the typical corner and 27 °C,
 and prints its figures (ready time, largest lv terminal voltage, supply
 current). The second passes the tests: it installs what is missing, runs the
-project's own tests, then `signoff run signoff/kilnwatch.toml` whole.
+project's own tests, then `signoff run` whole on each configuration in
+`signoff/` (`kw_bjt_array.toml` and `kw_mirror.toml` for the drawn blocks,
+`kilnwatch.toml` for the front end).
 
 ```
 python3 -m pip install -r requirements.txt && make startup
@@ -122,7 +127,9 @@ bash .ci/run
 ```
 
 `make check` is the test command that `.ci/run` calls. Other targets are
-`make compensation` (the compensation unit sweep), `make vth-ramp` (one slow
+`make layout` (the drawn blocks' GDS in `build/gds`), `make compensation`
+(the compensation unit sweep), `make trim-lsb` (the trim step against
+temperature), `make vth-ramp` (one slow
 threshold ramp through vbe1) and `make gmid` (the gm/ID tables used for
 sizing, with `characterization/lookup.py`).
 
@@ -138,3 +145,5 @@ testbench is the longest part, about 7 CPU minutes for each of its 16 runs.
 | doc/compensation.rst | sizing of Q0's compensation units from the three-corner sweep |
 | doc/design_review.rst | the plan's review findings, fixes and the runs that cover them |
 | doc/failures.rst | every design failure met, with its cause and fix |
+| doc/layout.rst | the drawn BJT array and mirror bank |
+| doc/crossings.rst | runs at corners outside the locked set |
