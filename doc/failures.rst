@@ -40,8 +40,8 @@ whose gain is 33.3. The testbench now combines the voltage and current
 injections as T = (Tv·Ti - 1) / (Tv + Ti + 2), which returns 33.33 on that
 loop.
 
-1.4 Zero-current operating point
---------------------------------
+1.4 Zero-current operating point (open)
+---------------------------------------
 
 The start-up kick acts only on a supply edge, so a DC operating point of the
 bias loop with its loads can land at zero current (seen at typical, -40 C,
@@ -52,17 +52,8 @@ kick-gated reset of the sense node were tried in scratch runs. They remove the
 zero-current solution and make the restart independent of the junction, but
 the largest lv terminal voltage at ss, -40 C and 1.98 V rose to 1.252 V (48 mV
 from the limit) and the plain operating point still fell back to a transient
-one at -40 C, so the change was not taken.
-
-The start-up is now static. A short copy of a mirror unit (XS1) is compared
-with a chain of long hv NMOS devices that sinks 25 to 90 nA at every corner.
-While the unit carries less than the chain, the sense node stays low, an
-inverter holds kick high and XS5 pulls pbias down, so no zero-current state
-solves and the loop restarts after any dip. Once the loop runs, the inverter
-turns XS5 off and draws no static current. HBT self-heating is off in Qa and
-Qb. The project row bias_dc starts a plain operating point from the dead
-state and finds the PTAT current at every corner, both temperature ends and
-1.62 V (0.3 to 2.3 % above nf·VT·ln 8 across R).
+one at -40 C, so the change was not taken. The testbenches settle the circuit
+from a supply ramp instead of an operating point.
 
 2. Core
 =======
