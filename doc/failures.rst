@@ -55,6 +55,24 @@ from the limit) and the plain operating point still fell back to a transient
 one at -40 C, so the change was not taken. The testbenches settle the circuit
 from a supply ramp instead of an operating point.
 
+1.5 Static start-up not yet taken
+--------------------------------
+
+A static start-up was built on a branch: a short copy of a mirror unit is
+compared with a chain of long hv NMOS devices (25 to 90 nA), and while the
+copy carries less, an inverter holds a pull-down on pbias. A plain operating
+point started from the dead state then found the PTAT current at every
+corner, both temperature ends and 1.62 V (project row bias_dc, 0.3 to 2.3 %
+above nf·VT·ln 8 across R), and the phase margin stayed at 68.6 degrees or
+more. With it in the front end, the hot-trip testbench failed in 19 of 20
+typical samples because the mirror unit settled at 416 nA in one analysis and
+433 nA in the next at -40 C, so a second operating point with the pull-down
+partly on remains, and the comparator testbench lost 3 of 20 typical samples
+to a failed transient operating point
+(``signoff sim signoff/kilnwatch.toml comparator_hot_trip --corner typical
+--samples 20``). The start-up was therefore not taken, and kw_bias keeps the
+supply-edge kick of the first cut with the rppd-bodied resistor.
+
 2. Core
 =======
 
