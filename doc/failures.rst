@@ -58,20 +58,21 @@ from a supply ramp instead of an operating point.
 1.5 Static start-up not yet taken
 --------------------------------
 
-A static start-up was built on a branch: a short copy of a mirror unit is
-compared with a chain of long hv NMOS devices (25 to 90 nA), and while the
-copy carries less, an inverter holds a pull-down on pbias. A plain operating
-point started from the dead state then found the PTAT current at every
-corner, both temperature ends and 1.62 V (project row bias_dc, 0.3 to 2.3 %
-above nf·VT·ln 8 across R), and the phase margin stayed at 68.6 degrees or
-more. With it in the front end, the hot-trip testbench failed in 19 of 20
-typical samples because the mirror unit settled at 416 nA in one analysis and
-433 nA in the next at -40 C, so a second operating point with the pull-down
-partly on remains, and the comparator testbench lost 3 of 20 typical samples
-to a failed transient operating point
+A static start-up was built: a short copy of a mirror unit is compared with
+a chain of long hv NMOS devices (25 to 90 nA), and while the copy carries
+less, an inverter holds a pull-down on pbias. A plain operating point started
+from the dead state then found the PTAT current at every corner, both
+temperature ends and 1.62 V (0.3 to 2.3 % above nf·VT·ln 8 across R), and
+the phase margin stayed at 68.6 degrees or more. With it in the front end the
+hot-trip testbench failed in 19 of 20 typical samples, because the mirror
+unit settled at 416 nA in one analysis and 433 nA in the next at -40 C
 (``signoff sim signoff/kilnwatch.toml comparator_hot_trip --corner typical
---samples 20``). The start-up was therefore not taken, and kw_bias keeps the
-supply-edge kick of the first cut with the rppd-bodied resistor.
+--samples 20``), so the start-up was taken out again. The CI run of commit
+dfa90f9, without it, then failed the same 19 samples with the same check
+(415.6 and 449.4 nA at -40 C), so the second operating point comes from the
+loop with its rppd-bodied resistor and the extracted mirror, not from the
+start-up. The start-up is to be taken back, and the cause of the two
+operating points at -40 C found, before the comparator rows can close.
 
 2. Core
 =======

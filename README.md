@@ -60,29 +60,30 @@ later (see `signoff/pending`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on commit 79ef894, copied unchanged. Every figure in it
-comes from the transistor-level schematic netlists (status "on the
-schematic"). No figure comes from an extracted layout or from the error
-model yet. The last four rows are the project's own rows, and the model,
-logic and flow rows are not built yet. The verdict of that run was
-`SIGNOFF OPEN`.
+as run by `.ci/run` on a clean clone of commit dfa90f9, copied unchanged.
+The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
+simulated from their extracted layouts in every bench that holds them, so
+dvbe_sigma is a figure of the extracted array, and the other blocks from
+their schematics (signoff writes "on the schematic" for every row because at
+least one block of each bench is a schematic). No figure comes from the
+error model yet. The last five rows are the project's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.081 | mV | typical temp=27 | 29.081 | 29.081 | met on the schematic |
-| dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.809 | uV/K | slow_cold temp=-40 | 95.799 | 95.809 | met on the schematic |
-| dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.556 | uV/K | slow_cold temp=125 | 98.52 | 98.556 | met on the schematic |
-| Vbe spread at 27 C, compensated / uncompensated, worst corner, 3 sigma of mismatch (schematic) | at least 0, at most 0.667 | 0.63193 |  | fast_hot temp=27, 3sigma of 20 samples | 0.53589 | 0.63193 | met on the schematic |
-| Vbe spread ratio, stretch goal | at least 0, at most 0.5 | 0.63193 |  | fast_hot temp=27, 3sigma of 20 samples | 0.53589 | 0.63193 | missed on the schematic (stretch) |
-| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.018991 | mV | typical temp=27, sigma of 20 samples | 0.018991 | 0.018991 | met on the schematic |
+| dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.08 | mV | typical temp=27 | 29.08 | 29.08 | met on the schematic |
+| dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.81 | uV/K | slow_cold temp=-40 | 95.793 | 95.81 | met on the schematic |
+| dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.517 | uV/K | slow_cold temp=125 | 98.501 | 98.517 | met on the schematic |
+| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.65415 |  | slow_cold temp=27 sample 2 | 0.57116 | 0.65415 | met on the schematic |
+| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.65415 |  | slow_cold temp=27 sample 2 | 0.57116 | 0.65415 | missed on the schematic (stretch) |
+| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.03214 | mV | typical temp=27, sigma of 20 samples | 0.03214 | 0.03214 | met on the schematic |
 | comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 |  | mV |  |  |  | not measured |
 | comparator offset before calibration, reported | no limit |  | mV |  |  |  | not measured (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
-| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.0973 | V | slow_cold temp=-40 | 0.85656 | 1.0973 | met on the schematic |
-| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.2505 | uA | typical temp=27 | 9.2505 | 9.2505 | met on the schematic |
-| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 68.121 | deg | fast_hot temp=125 | 68.121 | 84.582 | met on the schematic |
-| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 68.116 | deg | fast_hot temp=125 vdd=1.62 | 68.116 | 84.582 | met on the schematic |
-| PTAT current within 1 % of final after the supply ramp | at most 100 | 13.07 | us | slow_cold temp=125 | 11.303 | 13.07 | met on the schematic |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.1047 | V | slow_cold temp=-40 | 0.84825 | 1.1047 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8275 | uA | typical temp=27 | 9.8275 | 9.8275 | met on the schematic |
+| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 70.41 | deg | slow_cold temp=125 | 70.41 | 77.111 | met on the schematic |
+| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 70.41 | deg | slow_cold temp=125 vdd=1.62 | 70.41 | 77.111 | met on the schematic |
+| PTAT current within 1 % of final after the supply ramp | at most 100 | 14.376 | us | slow_cold temp=-40 | 11.276 | 14.376 | met on the schematic |
 | model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 |  | mV |  |  |  | not measured |
 | temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 |  | C |  |  |  | not measured |
 | temperature error, stretch goal (model) | at least -1.5, at most 1.5 |  | C |  |  |  | not measured (stretch) |
@@ -93,14 +94,20 @@ logic and flow rows are not built yet. The verdict of that run was
 | routing, antenna and placement violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
-| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0934 | mV | typical temp=27 | 0.0934 | 0.0934 | met on the schematic |
-| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.981 | mV | typical temp=27 | 0.981 | 0.981 | met on the schematic |
+| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1082 | mV | typical temp=27 | 0.1082 | 0.1082 | met on the schematic |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9517 | mV | typical temp=27 | 0.9517 | 0.9517 | met on the schematic |
+| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 |  | mV |  |  |  | not measured |
 
-One row is run and not met. comparator_offset gives no value in 4 of its 60
-runs (mismatch samples 10 and 18 at typical, sample 12 at slow_cold and
-fast_hot), and the other 56 runs leave at most 1.41 mV after calibration
-(5.71 mV before). The stretch row vbe_spread_stretch is missed at 0.632
-against 0.5. The datasheet curves are in `doc/datasheet.rst`.
+The drawn blocks' own configurations passed whole in the same run
+(`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught, dVbe of the
+drawn groups 29.078 to 29.083 mV; `SIGNOFF PASS kw_mirror`, unit ratio 1.5).
+
+Two comparator rows give no value in some runs. comparator_offset lost 5 of
+60 runs and comparator_hot_trip 19 of 20, each stopped by the bench's check
+of the bias current (a dead loop after a reset, or the mirror unit settling
+at a different current in two analyses at -40 C, 415.6 and 449.4 nA). Both
+stand in `signoff/pending`. The stretch row vbe_spread_stretch is missed at
+0.654 against 0.5.
 
 ## 3. Running it
 
@@ -133,9 +140,11 @@ temperature), `make vth-ramp` (one slow
 threshold ramp through vbe1) and `make gmid` (the gm/ID tables used for
 sizing, with `characterization/lookup.py`).
 
-`.ci/run` took 1272 s (21 minutes) of wall time on the 8-core machine for
-commit 79ef894, almost all of it in `signoff run`. The whole-circuit start-up
-testbench is the longest part, about 7 CPU minutes for each of its 16 runs.
+`.ci/run` took 2297 s (38 minutes) of wall time on the 8-core machine for
+commit dfa90f9, almost all of it in `signoff run` of the front end (2242 s
+for its rows). The whole-circuit start-up testbench is the longest part,
+about 7 CPU minutes for each of its 16 runs, then the 20-replica spread
+testbench at about 3 CPU minutes for each of its 6 runs.
 
 ## 4. Documents
 
