@@ -69,9 +69,9 @@ unit settled at 416 nA in one analysis and 433 nA in the next at -40 C
 (``signoff sim signoff/kilnwatch.toml comparator_hot_trip --corner typical
 --samples 20``), so the start-up was taken out again. The CI run of commit
 dfa90f9, without it, then failed the same 19 samples with the same check
-(415.6 and 449.4 nA at -40 C), so the second operating point comes from the
-loop with its rppd-bodied resistor and the extracted mirror, not from the
-start-up. The start-up is to be taken back, and the cause of the two
+(415.6 and 449.4 nA at -40 C), so the start-up is not the cause. The loop
+with its rppd-bodied resistor and the extracted mirror shows the second
+operating point on its own. The start-up is to be taken back, and the cause of the two
 operating points at -40 C found, before the comparator rows can close.
 
 2. Core
