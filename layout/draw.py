@@ -106,8 +106,8 @@ class Canvas:
         half = VIA / 2
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def place(self, device, x, y, rotation=0):
-        self.cell.add(gdstk.Reference(device, (x, y), rotation=rotation))
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (x, y)))
 
     def label(self, name, x0, y0, x1, y1):
         self.rect(METAL4_PIN, x0, y0, x1, y1)
@@ -120,24 +120,24 @@ class Tracks:
 
     def __init__(self, canvas):
         self.canvas = canvas
-        self.runs = []          # (net, y, width, x_right)
+        self.reach = {}         # (net, y, width): right end of the track
 
     def add(self, net, y, width, x_right):
-        self.runs.append((net, y, width, x_right))
+        key = (net, y, width)
+        self.reach[key] = max(x_right, self.reach.get(key, x_right))
 
     def finish(self, x_left, port_order):
-        nets = [n for n in port_order if any(r[0] == n for r in self.runs)]
+        nets = [n for n in port_order if any(key[0] == n for key in self.reach)]
         for index, net in enumerate(nets):
             x = x_left - index * RISER_PITCH
-            runs = [r for r in self.runs if r[0] == net]
-            low = min(r[1] for r in runs) - 0.5
-            high = max(r[1] for r in runs) + 0.5
+            runs = [(y, width, x_right) for (name, y, width), x_right in self.reach.items() if name == net]
+            low = min(y for y, _, _ in runs) - 0.5
+            high = max(y for y, _, _ in runs) + 0.5
             self.canvas.rect(METAL4, x - RISER / 2, low, x + RISER / 2, high)
-            for _, y, width, x_right in runs:
+            for y, width, x_right in runs:
                 self.canvas.rect(METAL3, x - RISER / 2, y - width / 2, x_right, y + width / 2)
                 self.canvas.via(VIA3, x, y)
             self.canvas.label(net, x - RISER / 2, high - 1.0, x + RISER / 2, high)
-        return x_left - len(nets) * RISER_PITCH
 
 
 def interleave(counts):
@@ -171,7 +171,7 @@ def centroid_grid(counts, rows, cols):
 # ==============================================================================
 
 def npn(canvas, tracks, device, nx, x, y, collector, base, emitter, track_of):
-    """One npn13G2 at (x, y) with its straps; nets None are tied to the base."""
+    """One npn13G2 at (x, y), its collector strapped to its base or emitter."""
     canvas.place(device, x, y)
     base_end = x + 0.975 + FINGER_PITCH * (nx - 1)
     collector_end = x + 0.925 + FINGER_PITCH * (nx - 1)
