@@ -6,92 +6,52 @@ kilnwatch bias start-up from a supply ramp
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
 .include ../spice/kw_mirror.spice
+.include pbias_load.inc
 
 * ------------------------------------------------------------------------------
 * Supply ramp through the pad and package resistance
 * ------------------------------------------------------------------------------
 
-vsup  vsrc 0 pwl(0 0 10u {vdd})
-rsup  vsrc vdda 10
+vsup   vsrc 0 pwl(0 0 10u {vdd})
+rsup   vsrc vdda 10
 
 * ------------------------------------------------------------------------------
 * Blocks, generator branch current through vsense
 * ------------------------------------------------------------------------------
 
-xbias ia ibb pbias vdda 0 kw_bias
-xmir  pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
+xbias  ia ibb pbias vdda 0 kw_bias
+xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
+xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
-
-* ------------------------------------------------------------------------------
-* Next stage: eight npn13G2 a unit, lv PMOS pairs on the comparator tails
-* ------------------------------------------------------------------------------
-
-XLiq0_1    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_2    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_3    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_4    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_5    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_6    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_7    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_8    iq0  iq0  0 0 npn13G2 Nx=1
-XLiu0_1    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_2    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_3    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_4    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_5    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_6    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_7    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_8    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu1_1    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_2    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_3    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_4    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_5    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_6    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_7    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_8    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu2_1    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_2    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_3    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_4    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_5    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_6    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_7    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_8    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu3_1    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_2    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_3    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_4    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_5    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_6    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_7    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_8    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu4_1    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_2    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_3    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_4    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_5    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_6    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_7    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_8    iu4  iu4  0 0 npn13G2 Nx=1
-
-XPic1_1    0 0 ic1  ic1  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic1_2    0 0 ic1  ic1  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic2_1    0 0 ic2  ic2  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic2_2    0 0 ic2  ic2  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+btemp  tcel 0 v=temper
 
 .control
-save vsense#branch vdda pbias
+save vsense#branch vdda pbias ia ibb tcel xbias.nqb xbias.xamp.tail xbias.xamp.nd xbias.xamp.n1 xbias.xamp.nc xbias.xamp.nb
 tran 20n 200u 0 100n
 
 * settled once the current stays within 1 % of its value at the end
 let iptat = vsense#branch
-let ifinal = iptat[length(iptat) - 1]
+let last = length(iptat) - 1
+let ifinal = iptat[last]
 let error = abs(iptat / ifinal - 1) - 0.01
 meas tran settle_s when error=0 cross=last
+
+* final dVbe across R against nf(T)*VT*ln 8, as in the bias_dc bench
+let tk = tcel[last] + 273.15
+let nf = 1.018 * (1 + 1.5e-4 * (tcel[last] - 27))
+let vr = ibb[last] - xbias.nqb[last]
+let ptat_ratio = vr / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(8))
+.include bias_lv.inc
+
 let ifinal_ua = ifinal * 1e6
 let settle_us = settle_s * 1e6
 print ifinal_ua
-print settle_us
+print ptat_ratio
+print lv_max_v
+
+* a loop that ends dead or away from its PTAT point gives no settling time
+if ptat_ratio gt 0.96 and ptat_ratio lt 1.04
+  print settle_us
+end
 .endc
 .end

@@ -23,68 +23,32 @@ vprobe pbias pmir dc 0 ac 0
 iprobe 0     pmir dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Next stage: eight npn13G2 a unit, lv PMOS pairs on the comparator tails
+* Next stages of the mirror outputs
 * ------------------------------------------------------------------------------
 
-XLiq0_1    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_2    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_3    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_4    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_5    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_6    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_7    iq0  iq0  0 0 npn13G2 Nx=1
-XLiq0_8    iq0  iq0  0 0 npn13G2 Nx=1
-XLiu0_1    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_2    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_3    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_4    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_5    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_6    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_7    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu0_8    iu0  iu0  0 0 npn13G2 Nx=1
-XLiu1_1    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_2    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_3    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_4    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_5    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_6    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_7    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu1_8    iu1  iu1  0 0 npn13G2 Nx=1
-XLiu2_1    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_2    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_3    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_4    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_5    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_6    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_7    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu2_8    iu2  iu2  0 0 npn13G2 Nx=1
-XLiu3_1    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_2    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_3    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_4    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_5    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_6    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_7    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu3_8    iu3  iu3  0 0 npn13G2 Nx=1
-XLiu4_1    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_2    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_3    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_4    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_5    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_6    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_7    iu4  iu4  0 0 npn13G2 Nx=1
-XLiu4_8    iu4  iu4  0 0 npn13G2 Nx=1
+.include pbias_load.inc
+xload  pmir iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 
-XPic1_1    0 0 ic1  ic1  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic1_2    0 0 ic1  ic1  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic2_1    0 0 ic2  ic2  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XPic2_2    0 0 ic2  ic2  sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
 
-* the zero-current state is also a solution, so steer the operating point
-.nodeset v(pbias)={vdd-0.95} v(ia)=0.7 v(ib)=0.7
+* Only a true DC solution charges this 1 s RC, so a transient fallback gives
+* no margin.
+vdcref dcref 0 1
+rdcref dcref dcok 1g
+cdcref dcok 0 1n
+
+* dead state, as in the bias_dc bench, whose header gives the reason for the
+* options
+.nodeset v(pbias)={vdd} v(pmir)={vdd} v(ia)=0 v(ib)=0
+.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12
 
 .control
-save vprobe#branch pmir pbias
+save vprobe#branch pmir pbias dcok
+
+op
+let dc_ok = v(dcok)
 
 * voltage injection, then current injection
 alter vprobe acmag=1
@@ -105,6 +69,10 @@ let phase_dg = 180 / pi * cph(tloop)
 let margin   = 180 + phase_dg
 meas ac dc_gain_db find gain_db at=10
 meas ac fc_hz when gain_db=0 fall=1
-meas ac pm_deg find margin when gain_db=0 fall=1
+meas ac margin_deg find margin when gain_db=0 fall=1
+if op1.dc_ok gt 0.9
+  let pm_deg = margin_deg
+  print pm_deg
+end
 .endc
 .end

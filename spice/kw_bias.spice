@@ -15,14 +15,17 @@ Xamp  ib   ia   pbias pbias vdda vss kw_opamp
 * Qa, 8 instances
 * ------------------------------------------------------------------------------
 
-XQA1  ia   ia   vss vss npn13G2 Nx=1
-XQA2  ia   ia   vss vss npn13G2 Nx=1
-XQA3  ia   ia   vss vss npn13G2 Nx=1
-XQA4  ia   ia   vss vss npn13G2 Nx=1
-XQA5  ia   ia   vss vss npn13G2 Nx=1
-XQA6  ia   ia   vss vss npn13G2 Nx=1
-XQA7  ia   ia   vss vss npn13G2 Nx=1
-XQA8  ia   ia   vss vss npn13G2 Nx=1
+* Self-heating is off in Qa and Qb. They dissipate microwatts, and the kit's
+* thermal node stalls the operating point at zero current and at -40 C.
+
+XQA1  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA2  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA3  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA4  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA5  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA6  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA7  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA8  ia   ia   vss vss npn13G2 Nx=1 selft=0
 
 * ------------------------------------------------------------------------------
 * R, rppd body, rhigh and rsil cancel its first-order TC
@@ -46,86 +49,93 @@ XRH   nrh  nqb  vss rhigh w=2u   l=5.51u
 * Qb, 64 instances
 * ------------------------------------------------------------------------------
 
-XQB1  nqb  nqb  vss vss npn13G2 Nx=1
-XQB2  nqb  nqb  vss vss npn13G2 Nx=1
-XQB3  nqb  nqb  vss vss npn13G2 Nx=1
-XQB4  nqb  nqb  vss vss npn13G2 Nx=1
-XQB5  nqb  nqb  vss vss npn13G2 Nx=1
-XQB6  nqb  nqb  vss vss npn13G2 Nx=1
-XQB7  nqb  nqb  vss vss npn13G2 Nx=1
-XQB8  nqb  nqb  vss vss npn13G2 Nx=1
-XQB9  nqb  nqb  vss vss npn13G2 Nx=1
-XQB10 nqb  nqb  vss vss npn13G2 Nx=1
-XQB11 nqb  nqb  vss vss npn13G2 Nx=1
-XQB12 nqb  nqb  vss vss npn13G2 Nx=1
-XQB13 nqb  nqb  vss vss npn13G2 Nx=1
-XQB14 nqb  nqb  vss vss npn13G2 Nx=1
-XQB15 nqb  nqb  vss vss npn13G2 Nx=1
-XQB16 nqb  nqb  vss vss npn13G2 Nx=1
-XQB17 nqb  nqb  vss vss npn13G2 Nx=1
-XQB18 nqb  nqb  vss vss npn13G2 Nx=1
-XQB19 nqb  nqb  vss vss npn13G2 Nx=1
-XQB20 nqb  nqb  vss vss npn13G2 Nx=1
-XQB21 nqb  nqb  vss vss npn13G2 Nx=1
-XQB22 nqb  nqb  vss vss npn13G2 Nx=1
-XQB23 nqb  nqb  vss vss npn13G2 Nx=1
-XQB24 nqb  nqb  vss vss npn13G2 Nx=1
-XQB25 nqb  nqb  vss vss npn13G2 Nx=1
-XQB26 nqb  nqb  vss vss npn13G2 Nx=1
-XQB27 nqb  nqb  vss vss npn13G2 Nx=1
-XQB28 nqb  nqb  vss vss npn13G2 Nx=1
-XQB29 nqb  nqb  vss vss npn13G2 Nx=1
-XQB30 nqb  nqb  vss vss npn13G2 Nx=1
-XQB31 nqb  nqb  vss vss npn13G2 Nx=1
-XQB32 nqb  nqb  vss vss npn13G2 Nx=1
-XQB33 nqb  nqb  vss vss npn13G2 Nx=1
-XQB34 nqb  nqb  vss vss npn13G2 Nx=1
-XQB35 nqb  nqb  vss vss npn13G2 Nx=1
-XQB36 nqb  nqb  vss vss npn13G2 Nx=1
-XQB37 nqb  nqb  vss vss npn13G2 Nx=1
-XQB38 nqb  nqb  vss vss npn13G2 Nx=1
-XQB39 nqb  nqb  vss vss npn13G2 Nx=1
-XQB40 nqb  nqb  vss vss npn13G2 Nx=1
-XQB41 nqb  nqb  vss vss npn13G2 Nx=1
-XQB42 nqb  nqb  vss vss npn13G2 Nx=1
-XQB43 nqb  nqb  vss vss npn13G2 Nx=1
-XQB44 nqb  nqb  vss vss npn13G2 Nx=1
-XQB45 nqb  nqb  vss vss npn13G2 Nx=1
-XQB46 nqb  nqb  vss vss npn13G2 Nx=1
-XQB47 nqb  nqb  vss vss npn13G2 Nx=1
-XQB48 nqb  nqb  vss vss npn13G2 Nx=1
-XQB49 nqb  nqb  vss vss npn13G2 Nx=1
-XQB50 nqb  nqb  vss vss npn13G2 Nx=1
-XQB51 nqb  nqb  vss vss npn13G2 Nx=1
-XQB52 nqb  nqb  vss vss npn13G2 Nx=1
-XQB53 nqb  nqb  vss vss npn13G2 Nx=1
-XQB54 nqb  nqb  vss vss npn13G2 Nx=1
-XQB55 nqb  nqb  vss vss npn13G2 Nx=1
-XQB56 nqb  nqb  vss vss npn13G2 Nx=1
-XQB57 nqb  nqb  vss vss npn13G2 Nx=1
-XQB58 nqb  nqb  vss vss npn13G2 Nx=1
-XQB59 nqb  nqb  vss vss npn13G2 Nx=1
-XQB60 nqb  nqb  vss vss npn13G2 Nx=1
-XQB61 nqb  nqb  vss vss npn13G2 Nx=1
-XQB62 nqb  nqb  vss vss npn13G2 Nx=1
-XQB63 nqb  nqb  vss vss npn13G2 Nx=1
-XQB64 nqb  nqb  vss vss npn13G2 Nx=1
+XQB1  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB2  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB3  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB4  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB5  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB6  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB7  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB8  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB9  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB10 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB11 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB12 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB13 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB14 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB15 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB16 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB17 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB18 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB19 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB20 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB21 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB22 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB23 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB24 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB25 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB26 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB27 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB28 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB29 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB30 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB31 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB32 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB33 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB34 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB35 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB36 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB37 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB38 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB39 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB40 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB41 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB42 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB43 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB44 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB45 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB46 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB47 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB48 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB49 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB50 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB51 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB52 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB53 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB54 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB55 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB56 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB57 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB58 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB59 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB60 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB61 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB62 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB63 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB64 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
-* The supply edge couples kick high through XCK, so XS1 pulls pbias down and
-* the loop leaves its zero-current state. XS3 copies the mirror current onto
-* sense, and XS2 then discharges kick, so nothing flows once the loop holds.
-XCK   vdda kick cap_cmim w=10u l=10u
-* pulls a few uA, enough to start but not to rail the mirror
-XS1   pbias kick vss  vss  sg13_hv_nmos w=0.5u l=10u as=0.2p ad=0.2p ps=1.8u  pd=1.8u
-XS2   kick  sense vss vss  sg13_hv_nmos w=1u   l=1u  as=0.3p ad=0.3p ps=2.6u  pd=2.6u
-* a tenth of a mirror unit
-XS3   sense pbias vdda vdda sg13_hv_pmos w=1u   l=20u as=0.4p ad=0.4p ps=2.8u  pd=2.8u
-* holds sense low through the supply edge
-XCS   sense vss  cap_cmim w=7u l=7u
+* XS1 copies a unit of loop current onto sense against the XS2 chain. While
+* the unit carries less than the chain, sense is low, kick is high and XS5
+* draws current from pbias, so no zero-current state solves.
+* unit W/L at short L, little gate on pbias
+XS1   sense pbias vdda vdda sg13_hv_pmos w=2u   l=4u   as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* 600 um of L, 25 to 90 nA, below a third of a unit at every corner
+XS2A  sense vdda ns1  vss  sg13_hv_nmos w=0.45u l=150u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XS2B  ns1   vdda ns2  vss  sg13_hv_nmos w=0.45u l=150u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XS2C  ns2   vdda ns3  vss  sg13_hv_nmos w=0.45u l=150u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XS2D  ns3   vdda vss  vss  sg13_hv_nmos w=0.45u l=150u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* sense swings rail to rail, so the inverter draws no static current
+XS3   kick  sense vdda vdda sg13_hv_pmos w=0.45u l=2u   as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XS4   kick  sense vss  vss  sg13_hv_nmos w=0.45u l=2u   as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* holds sense low while vdda ramps, against the coupling of XS1 and XS3
+XCS   sense vss  cap_cmim w=10u l=10u
+* Strong, so that the loop starts while vdda ramps. A weak pull (0.45u/20u)
+* left it dead until the ramp ended, and it then overshot to 12 uA.
+XS5   pbias kick  vss  vss  sg13_hv_nmos w=1u   l=2u   as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * ------------------------------------------------------------------------------
 * Wiring
@@ -135,6 +145,6 @@ Cw_ia    ia    vss 10f
 Cw_ib    ib    vss 10f
 Cw_nqb   nqb   vss 20f
 Cw_pbias pbias vss 20f
-Cw_kick  kick  vss 2f
 Cw_sense sense vss 2f
+Cw_kick  kick  vss 2f
 .ends kw_bias
