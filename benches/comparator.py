@@ -70,10 +70,17 @@ def netlist_lines(title, header, netlist, vth):
         "xbias   ia ib pbias vdda 0 kw_bias",
         "xmirror pbias ia ib unit 0 0 0 0 0 itail 0 vdda kw_mirror",
         "vunit   unit 0 0",
+        "btemp   tcel 0 v=temper",
         "",
         "* A start near pbias keeps most operating points off the transient",
         "* fallback, which doubles the run time.",
         ".nodeset v(pbias)={vdd-0.9}",
+        "",
+        "* The bias loop's nodes move slowly under Newton. With the default 100",
+        "* and 50 iterations an operating point fell back to ngspice's transient",
+        "* one, whose short ramp left the loop unsettled (unit 4 % off at -40 C",
+        "* and 27 % off at 125 C in a temperature sweep).",
+        ".option itl1=1000 itl2=1000",
         "",
         "* trim code and cal through level shifters",
     ]
@@ -93,7 +100,7 @@ def netlist_lines(title, header, netlist, vth):
         "cflop  decision 0 2f",
         "",
         ".control",
-        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) i(vunit)",
+        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(tcel) i(vunit)",
     ]
     return lines
 
@@ -115,17 +122,21 @@ def settle(temp, start_temp=None):
     if start_temp is None or start_temp == temp:
         return ["op"], ""
     steps = max(1, math.ceil(abs(temp - start_temp) / TEMP_STEP))
-    return [f"dc temp {start_temp:g} {temp:g} {(temp - start_temp) / steps:.6g}",
+    # A step rounded away from zero leaves the end point out of the sweep
+    # (-9.57143 from 27 stops at -30.4 C), so it is cut toward zero.
+    step = math.trunc((temp - start_temp) / steps * 1e6) / 1e6
+    return [f"dc temp {start_temp:g} {temp:g} {step:.10g}",
             "let last = length(v(out)) - 1"], "[$&last]"
 
 
 def bias_check(label, temp, index=""):
-    """Print the spare mirror unit's current over the last analysis, or at one of its points."""
+    """Print the temperature asked, the one simulated, and the spare mirror unit's current
+    over the last analysis or at one of its points."""
     if index:
-        lines = [f"let unitlow = i(vunit){index}", "let unithigh = unitlow"]
+        lines = [f"let unitlow = i(vunit){index}", "let unithigh = unitlow", f"let tempnow = v(tcel){index}"]
     else:
-        lines = ["let unitlow = vecmin(i(vunit))", "let unithigh = vecmax(i(vunit))"]
-    return lines + [f"echo \"bias {label} {temp:g} $&unitlow $&unithigh\""]
+        lines = ["let unitlow = vecmin(i(vunit))", "let unithigh = vecmax(i(vunit))", "let tempnow = vecmax(v(tcel))"]
+    return lines + [f"echo \"bias {label} {temp:g} $&tempnow $&unitlow $&unithigh\""]
 
 
 def search_lines(temp, label="sar", start_temp=None):
@@ -189,7 +200,8 @@ def deck(header, netlist, temp):
 FAILURE    = re.compile(r"^.*(\berror\b|not found|timestep too small|op failed|aborted).*$", re.M | re.I)
 FALLBACK   = re.compile(r"^Note: Transient op started", re.M)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-BIAS_LINE  = re.compile(rf"^bias (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER})$", re.M)
+BIAS_LINE  = re.compile(rf"^bias (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$", re.M)
+TEMP_MATCH = 0.01        # C, largest gap between the temperature asked and the one simulated
 
 
 def check_log(log):
@@ -238,9 +250,11 @@ def searched_code(log, label="sar"):
 def parse_bias(log):
     """{label: (temperature, lowest unit current, highest unit current)} in the order printed."""
     found = {}
-    for label, temp, low, high in BIAS_LINE.findall(log):
+    for label, temp, simulated, low, high in BIAS_LINE.findall(log):
         if label in found:
             raise BenchError(f"bias {label} is printed twice")
+        if abs(float(simulated) - float(temp)) > TEMP_MATCH:
+            raise BenchError(f"bias {label} was simulated at {float(simulated):g} C, not at {float(temp):g} C")
         found[label] = (float(temp), float(low), float(high))
     return found
 

@@ -134,7 +134,7 @@ def test_missing_or_garbled_search_fails(log):
 # ------------------------------------------------------------------------------
 # Bias current
 # ------------------------------------------------------------------------------
-LIVE = "bias sar16 27 5.0087E-07 5.0087E-07\nbias before 27 5.0080E-07 5.0090E-07\nbias after -40 3.8998E-07 3.9002E-07\n"
+LIVE = "bias sar16 27 27.0 5.0087E-07 5.0087E-07\nbias before 27 27.0 5.0080E-07 5.0090E-07\nbias after -40 -40.0 3.8998E-07 3.9002E-07\n"
 
 
 def test_live_loop_passes_and_gives_the_unit_at_each_temperature():
@@ -148,27 +148,39 @@ def test_expected_unit_is_ptat():
     assert comparator.unit_expected(125) / comparator.unit_expected(-40) == pytest.approx(398.15 / 233.15)
 
 
-@pytest.mark.parametrize("line", ["bias after 27 2.3E-09 2.5E-09",      # dead loop
-                                  "bias after 27 4.7E-07 3.39E-06",     # loop off its point during a sweep
-                                  "bias after 27 1.2E-06 1.2E-06"])     # twice the PTAT current
+@pytest.mark.parametrize("line", ["bias after 27 27.0 2.3E-09 2.5E-09",      # dead loop
+                                  "bias after 27 27.0 4.7E-07 3.39E-06",     # loop off its point during a sweep
+                                  "bias after 27 27.0 1.2E-06 1.2E-06"])     # twice the PTAT current
 def test_dead_or_wrong_loop_fails(line):
-    log = LIVE.replace("bias after -40 3.8998E-07 3.9002E-07", line)
+    log = LIVE.replace("bias after -40 -40.0 3.8998E-07 3.9002E-07", line)
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
 
 
 def test_unit_that_moves_between_analyses_fails():
-    log = LIVE.replace("bias before 27 5.0080E-07 5.0090E-07", "bias before 27 5.2000E-07 5.2000E-07")
+    log = LIVE.replace("bias before 27 27.0 5.0080E-07 5.0090E-07", "bias before 27 27.0 5.2000E-07 5.2000E-07")
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
 
 
 @pytest.mark.parametrize("log", [LIVE.replace("bias before", "bias after"),      # printed twice
-                                 LIVE.replace("bias sar16 27 5.0087E-07 5.0087E-07\n", ""),
+                                 LIVE.replace("bias sar16 27 27.0 5.0087E-07 5.0087E-07\n", ""),
                                  LIVE.replace("5.0080E-07 5.0090E-07", " ")])     # garbled, then missing
 def test_missing_or_garbled_bias_fails(log):
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
+
+
+@pytest.mark.parametrize("simulated", ["-30.42858", "-39.9", "40"])
+def test_bias_simulated_at_another_temperature_fails(simulated):
+    log = LIVE.replace("bias after -40 -40.0 ", f"bias after -40 {simulated} ")
+    with pytest.raises(comparator.BenchError):
+        comparator.parse_bias(log)
+
+
+def test_bias_simulated_at_the_cut_step_end_passes():
+    log = LIVE.replace("bias after -40 -40.0 ", "bias after -40 -39.999996 ")
+    assert comparator.parse_bias(log)["after"][0] == -40.0
 
 
 def test_fallbacks_are_counted():
@@ -213,8 +225,13 @@ def test_deck_checks_the_bias_after_every_analysis():
 
 
 def test_settle_steps_the_temperature_from_the_corner():
-    assert comparator.settle(-40, 27)[0][0] == "dc temp 27 -40 -9.57143"
+    assert comparator.settle(-40, 27)[0][0] == "dc temp 27 -40 -9.571428"
     assert comparator.settle(125, 27)[0][0] == "dc temp 27 125 9.8"
+    # the steps, cut toward zero, reach the end within 1e-5 C
+    for temp in (-40, 125, -15, 90):
+        step = float(comparator.settle(temp, 27)[0][0].split()[-1])
+        steps = comparator.math.ceil(abs(temp - 27) / comparator.TEMP_STEP)
+        assert abs(temp - 27) - 1e-5 <= abs(steps * step) <= abs(temp - 27)
     assert comparator.settle(27, 27) == comparator.settle(27) == (["op"], "")
 
 
