@@ -90,7 +90,10 @@ def netlist_lines(title, header, netlist, vth):
                   f"xup{bit} t{bit}_in t{bit} t{bit}_n vddd vdda 0 kw_level_up"]
     lines += [
         "vcal cal_drive 0 {vddd*cal}",
-        f"rcal cal_drive cal_in {SOURCE_OHM}",
+        "* in series with vcal; the trip sweep steps it from 0 to -vddd to open cal",
+        "vcalopen cal_drive_in cal_drive 0",
+        ".csparam vddd_level = {vddd}",
+        f"rcal cal_drive_in cal_in {SOURCE_OHM}",
         "xupcal cal_in cal cal_n vddd vdda 0 kw_level_up",
         "",
         "* comparator, loaded as in the controller",
@@ -100,7 +103,7 @@ def netlist_lines(title, header, netlist, vth):
         "cflop  decision 0 2f",
         "",
         ".control",
-        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(tcel) i(vunit)",
+        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(tcel) v(cal_drive_in) i(vunit)",
     ]
     return lines
 
@@ -166,18 +169,23 @@ def search_lines(temp, label="sar", start_temp=None):
 
 
 def trip_lines(name, code, temp, vth, set_temp=False):
-    """One DC sweep of vin with cal low, written for the trip finder."""
+    """One DC sweep of vin with cal low, written for the trip finder.
+
+    The analysis starts from the operating point with cal high, the one the
+    search found at every step, and its outer step opens cal (vcalopen from
+    0 to -vddd); the trip finder reads only that second pass.
+    """
     # One sweep from far below the trip keeps the operating point off the
-    # steep part of the transfer; a second, finer sweep would need a second
-    # operating point there.
+    # steep part of the transfer. An operating point with cal low, 50 mV
+    # below the threshold, was not found at -40 C in 1 of 60 runs.
     return [
-        "alterparam cal = 0",
+        "alterparam cal = 1",
         *restart(code, temp if set_temp else None),
-        f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}",
+        f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e} vcalopen 0 -$&vddd_level -$&vddd_level",
         *bias_check(name, temp),
         "let difference = v(vin) - v(vth)",
         "let half = 0.5 * v(vdda)",
-        f"wrdata sweep_{name}.txt difference v(out) half",
+        f"wrdata sweep_{name}.txt difference v(out) half v(cal_drive_in)",
     ]
 
 
@@ -292,8 +300,13 @@ def search_labels(label="sar"):
 # Trip point
 # ------------------------------------------------------------------------------
 def read_sweep(path):
-    """Columns of a wrdata file: V(vin) - V(vth), V(out), half of vdda."""
-    difference, out, half = [], [], []
+    """The pass with cal open of a wrdata file: V(vin) - V(vth), V(out), half of vdda.
+
+    The file holds two passes of the same vin sweep, the first with cal
+    driven and the second with cal open (the last column); the second must
+    be exactly the second half of the rows.
+    """
+    difference, out, half, cal = [], [], [], []
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -302,17 +315,22 @@ def read_sweep(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 6:
+        if len(fields) != 8:
             raise BenchError(f"{path} line {number} has {len(fields)} columns")
         try:
             difference.append(float(fields[1]))
             out.append(float(fields[3]))
             half.append(float(fields[5]))
+            cal.append(float(fields[7]))
         except ValueError:
             raise BenchError(f"{path} line {number} is not numeric") from None
-    if len(difference) < 3:
-        raise BenchError(f"{path} holds {len(difference)} points")
-    return difference, out, half[0]
+    first = len(cal) // 2
+    open_rows = [index for index, level in enumerate(cal) if abs(level) <= CAL_OPEN_V]
+    if len(cal) % 2 or open_rows != list(range(first, len(cal))):
+        raise BenchError(f"{path}: the rows with cal open are not the second of two equal passes")
+    if len(open_rows) < 3:
+        raise BenchError(f"{path} holds {len(open_rows)} points with cal open")
+    return difference[first:], out[first:], half[first]
 
 
 def find_trip(difference, out, threshold):
@@ -328,6 +346,9 @@ def find_trip(difference, out, threshold):
     index = crossings[0]
     x0, x1, y0, y1 = difference[index - 1], difference[index], out[index - 1], out[index]
     return x0 + (threshold - y0) * (x1 - x0) / (y1 - y0)
+
+
+CAL_OPEN_V = 0.01        # V, largest cal drive in the pass that the trip finder reads
 
 
 def trip_point(folder, name):

@@ -28,8 +28,8 @@ Bkelvin kelvin 0 v = temper + 273.15
 * Operating point
 * ------------------------------------------------------------------------------
 * The operating point is the end of a supply ramp. A plain .op of the
-* self-biased loop with the core attached either fails to converge or lands in
-* the zero-current state.
+* self-biased loop with the core attached failed to converge in the first cut,
+* when the loop still had a zero-current state; the ramp was kept.
 .control
 save vbe vbe1 vbe2 kelvin
 tran 0.5u 80u

@@ -2,87 +2,116 @@
 kilnwatch crossing runs
 =======================
 
+1. Bias generator
+=================
+
+kw_bias with its mirror and the mirror's loads, with the static start-up,
+was run once, outside CI, at the three crossing corners of
+``characterization/crossings.toml`` on the schematic. The rows of the bias
+benches set their own temperatures (-40 and 125 C), so each crossing corner
+runs at both ends with its own process, resistor and HBT sets. The commands
+were::
+
+    signoff sim characterization/crossings.toml BENCH --corner weak_start,fast_same,fast_hot_low -j 3
+
+for BENCH in bias_dc, bias_restart, bias_startup and opamp. Every value
+meets its row, and no case needed a mend.
+
+============  ======  ==========  ==========  ===========  ==========
+Corner        T (C)   bias_dc     restart     start-up     phase
+                      ratio       (us)        (us)         margin (deg)
+============  ======  ==========  ==========  ===========  ==========
+weak_start    -40     1.0035      4.27        13.74        78.9
+weak_start    125     1.0127      4.01        12.21        72.2
+fast_same     -40     1.0054      4.26        12.51        67.1
+fast_same     125     1.0292      3.49        12.60        65.8
+fast_hot_low  -40     1.0029      4.19        12.05        72.5
+fast_hot_low  125     1.0225      4.02        11.80        70.4
+============  ======  ==========  ==========  ===========  ==========
+
+The bias_dc ratio is dVbe across R over nf·VT·ln 8 from a plain operating
+point started dead (row window 0.96 to 1.04); its figure at 1.62 V is the same
+to 0.0002 at each corner. The phase margins in the table are at 1.62 V.
+
+The slow supply sweep (``benches/bias_vdd_sweep.sp``, a bench of
+``characterization/crossings.toml`` only) takes vdda from 0 to 1.98 V in
+20 ms, holds it 2 ms and brings it back to 0 V in 20 ms. The command was::
+
+    signoff sim characterization/crossings.toml bias_vdd_sweep --corner weak_start,fast_same,fast_hot_low,typical -j 4
+
+============  ======  ==========  ==========  ===========  ==========
+Corner        T (C)   up, 1.62 V  down,       largest gap  live from
+                      (uA)        1.62 V      1.4 to 1.8   (V, up)
+                                  (uA)        V (%)
+============  ======  ==========  ==========  ===========  ==========
+weak_start    -40     0.69282     0.69185     0.141        1.007
+fast_same     125     1.5456      1.5449      0.042        1.022
+fast_hot_low  125     1.2361      1.2354      0.058        0.977
+typical       27      1.0071      1.0063      0.080        1.015
+============  ======  ==========  ==========  ===========  ==========
+
+The two ways agree within 0.15 % from 1.4 to 1.98 V at every corner, and the
+gap falls tenfold when the ramp is ten times slower (0.80 % at 1 V/ms at
+typical), so it is the gate charge of the mirror following the ramp, not a
+second solution. "Live from" is the lowest supply on the way up at which the
+current is within 1 % of its value at 1.8 V.
+
 2. Core
 =======
 
 The function testbench (bias generator, mirror, core with its six units on,
 rotation phase 0, 2 pF loads) was run once at each corner of
-``characterization/crossings.toml``, on the schematic, with Q0 of 32
-instances and units of 40 instances of Nx = 8. The command for each corner
-was::
+``characterization/crossings.toml``, with kw_bjt_array and kw_mirror from
+their extracted layouts and the other blocks (kw_bias with the rppd-bodied
+resistor and the static start-up) from their schematics. The command was::
 
-    signoff sim characterization/crossings.toml function --corner CORNER -j 2
+    signoff sim characterization/crossings.toml function --corner weak_start,fast_same,fast_hot_low -j 3
 
-The figures are listed in the table below. Every case meets the windows of
-the function rows (28.64 to 29.22 mV at 27 C, 94.45 to 96.36 uV/K at -40 C,
-96.81 to 98.77 uV/K at 125 C), and no case needed a mend.
+It took 25 s of wall time. The figures are listed in the table below. Every
+case meets the windows of the function rows (28.64 to 29.22 mV at 27 C,
+94.45 to 96.36 uV/K at -40 C, 96.81 to 98.77 uV/K at 125 C), and no case
+needed a mend.
 
 ============  ======  =========  ============  =======  ========
 Corner        T (C)   dVbe (mV)  dVbe/T        Vbe      Vbe1
                                  (uV/K)        (mV)     (mV)
 ============  ======  =========  ============  =======  ========
-weak_start    -40     22.338     95.809        649.61   697.19
-weak_start    27      29.083     96.896        518.74   594.98
-weak_start    125     39.240     98.556        317.72   437.96
-fast_same     -40     22.335     95.799        654.99   695.18
-fast_same     27      29.080     96.884        529.20   591.84
-fast_same     125     39.226     98.520        334.54   433.18
-fast_hot_low  -40     22.335     95.796        643.80   686.39
-fast_hot_low  27      29.079     96.881        513.93   580.94
-fast_hot_low  125     39.233     98.538        314.36   419.51
+weak_start    -40     22.337     95.807        652.25   699.13
+weak_start    27      29.083     96.895        522.11   597.24
+weak_start    125     39.226     98.520        322.34   440.95
+fast_same     -40     22.335     95.795        652.20   692.95
+fast_same     27      29.079     96.880        525.46   589.13
+fast_same     125     39.217     98.497        330.48   430.41
+fast_hot_low  -40     22.334     95.793        646.31   688.33
+fast_hot_low  27      29.078     96.879        517.15   583.19
+fast_hot_low  125     39.219     98.503        318.69   422.42
 ============  ======  =========  ============  =======  ========
 
 Vbe is Q0's output with all six units on at every temperature, so it is not
-the value that the hot range (four units) would give at 125 C. The kw_bias
-used here is still the rsil and rhigh resistor of the first cut, whose bcs
-corner is about 0.80 of typical.
+the value that the hot range (four units) would give at 125 C.
 
 3. Comparator
 =============
 
 The comparator testbench (trim search and trip sweeps of one kw_range with
 its bias generator and level shifters) was run once, outside CI, at the three
-crossing corners of ``characterization/crossings.toml`` with three mismatch
-samples each. The command for each corner was::
+crossing corners with three mismatch samples each, after the static start-up
+went into kw_bias and the testbench's operating points were mended (failure
+notes 3.9 and 3.10). The command was::
 
-    signoff sim characterization/crossings.toml comparator --corner CORNER --samples 3 -j 2
+    signoff sim characterization/crossings.toml comparator --corner weak_start,fast_same,fast_hot_low --samples 3 -j 8
 
-The results are given in the table below. All figures are on the schematic
-and come from the branch's kw_bias, which still has a zero-current DC state.
+It took 197 s of wall time, and all nine runs gave a value.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 30 12 14 14 14
+============  ==================================  ===========  ===========
+Corner        Conditions                          Before,      After,
+                                                  worst (mV)   worst (mV)
+============  ==================================  ===========  ===========
+weak_start    ss, 1.62 V, -40 C, wcs R and HBT    4.06         0.66
+fast_same     ff, 1.98 V, 125 C, bcs R and HBT    3.69         0.39
+fast_hot_low  ff, 1.62 V, 125 C, wcs R, bcs HBT   3.69         0.74
+============  ==================================  ===========  ===========
 
-   * - Corner
-     - Conditions
-     - Values
-     - Before, worst
-     - After, worst
-     - Wall time
-   * - weak_start
-     - ss, 1.62 V, -40 C, wcs R and HBT
-     - 1 of 3
-     - 0.21 mV
-     - 0.21 mV
-     - 143 s
-   * - fast_same
-     - ff, 1.98 V, 125 C, bcs R and HBT
-     - 3 of 3
-     - 4.23 mV
-     - 1.09 mV
-     - 32 s
-   * - fast_hot_low
-     - ff, 1.62 V, 125 C, wcs R, bcs HBT
-     - 3 of 3
-     - 4.44 mV
-     - 0.21 mV
-     - 33 s
-
-Every value meets the 2.5 mV limit. At weak_start two runs gave no value, and
-both stopped in the bias generator rather than the comparator. In sample 1
-the current check found the loop dead (0 nA in the spare mirror unit) at the
-third search step. In sample 2 the transient fallback of the operating point
-failed with "timestep too small" at xbias.xqa1. The case is listed in
-``signoff/pending`` until kw_bias has no zero-current DC state, and it is to
-be run again then.
+Every value after calibration meets the 2.5 mV limit. Before the mend of
+note 3.10, weak_start sample 3 gave no value (no operating point at the start
+of its trip sweep); it now gives 4.06 mV before and 0.66 mV after.

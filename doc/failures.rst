@@ -40,39 +40,36 @@ whose gain is 33.3. The testbench now combines the voltage and current
 injections as T = (Tv·Ti - 1) / (Tv + Ti + 2), which returns 33.33 on that
 loop.
 
-1.4 Zero-current operating point (open)
----------------------------------------
-
-The start-up kick acts only on a supply edge, so a DC operating point of the
-bias loop with its loads can land at zero current (seen at typical, -40 C,
-1.62 V and at fast_hot, -40 C, 1.98 V and 27 C, 1.62 V in scratch runs). The
-sense node of the start-up re-arms after a supply dip only through the drain
-junction of its mirror copy. A permanent trickle of 13 to 44 nA on pbias and a
-kick-gated reset of the sense node were tried in scratch runs. They remove the
-zero-current solution and make the restart independent of the junction, but
-the largest lv terminal voltage at ss, -40 C and 1.98 V rose to 1.252 V (48 mV
-from the limit) and the plain operating point still fell back to a transient
-one at -40 C, so the change was not taken. The testbenches settle the circuit
-from a supply ramp instead of an operating point.
-
-1.5 Static start-up not yet taken
+1.4 Zero-current operating point
 --------------------------------
 
-A static start-up was built: a short copy of a mirror unit is compared with
-a chain of long hv NMOS devices (25 to 90 nA), and while the copy carries
-less, an inverter holds a pull-down on pbias. A plain operating point started
-from the dead state then found the PTAT current at every corner, both
-temperature ends and 1.62 V (0.3 to 2.3 % above nf·VT·ln 8 across R), and
-the phase margin stayed at 68.6 degrees or more. With it in the front end the
-hot-trip testbench failed in 19 of 20 typical samples, because the mirror
-unit settled at 416 nA in one analysis and 433 nA in the next at -40 C
-(``signoff sim signoff/kilnwatch.toml comparator_hot_trip --corner typical
---samples 20``), so the start-up was taken out again. The CI run of commit
-dfa90f9, without it, then failed the same 19 samples with the same check
-(415.6 and 449.4 nA at -40 C), so the start-up is not the cause. The loop
-with its rppd-bodied resistor and the extracted mirror shows the second
-operating point on its own. The start-up is to be taken back, and the cause of the two
-operating points at -40 C found, before the comparator rows can close.
+The start-up kick of the first cut acted only on a supply edge, so a DC
+operating point of the bias loop with its loads could land at zero current
+(seen at typical, -40 C, 1.62 V and at fast_hot, -40 C, 1.98 V and 27 C,
+1.62 V in scratch runs). A permanent trickle of 13 to 44 nA on pbias and a
+kick-gated reset of the sense node were tried in scratch runs first. They
+removed the zero-current solution, but the largest lv terminal voltage at ss,
+-40 C and 1.98 V rose to 1.252 V (48 mV from the limit), so that change was
+not taken. The fix is the static start-up of note 1.5.
+
+1.5 Static start-up
+-------------------
+
+A short copy of a mirror unit is compared with a chain of long hv NMOS
+devices (25 to 90 nA); while the copy carries less, an inverter holds a
+pull-down on pbias, so the loop has no zero-current DC solution. A plain
+operating point started from the dead state finds the PTAT current at every
+corner, both temperature ends and 1.62 V (rows bias_dc and
+bias_dc_low_supply, 0.3 to 2.3 % above nf·VT·ln 8 across R), the phase
+margin stays at 68.1 degrees or more, and after a 20 us dip of vdda to 0 V
+the current is back within 1 % in 3.5 to 4.2 us (row bias_restart).
+
+The start-up was merged once, then taken out again, because with it the
+hot-trip testbench failed in 19 of 20 typical samples: the mirror unit read
+416 nA in one analysis and 433 nA in the next at -40 C. The CI run of commit
+dfa90f9, without the start-up, failed the same 19 samples in the same way,
+so the start-up was not the cause; note 3.9 gives the cause, which lay in
+the testbench. The start-up is back in kw_bias.
 
 2. Core
 =======
@@ -265,6 +262,51 @@ against 30 s for plain operating points, which fell back to transient ones.
 With the kw_bias of this branch, 2 of 20 runs still give no value: the loop
 ends 10 to 16 % above its PTAT current at -40 C in some search steps
 (samples 16 and 17), and the current check stops the run.
+
+3.9 Comparator testbench read the bias at the wrong temperature
+-----------------------------------------------------------------
+
+The hot-trip testbench failed its 2 % check on the mirror unit (416 and
+433 nA between search steps at -40 C) in 19 of 20 runs. Two faults in the
+testbench, not in the circuit, gave this. The temperature sweep's step was
+printed rounded away from zero (-9.57143 from 27 C), so ngspice left out the
+end point and every "-40 C" step was read at -30.4 C. And each sweep's first
+point fell back to ngspice's transient operating point, whose short ramp
+left the bias loop unsettled: the same sweep gave 392.6 nA at -40 C in 1 K
+steps and 419 nA at -30.4 C in 10 K steps, and at 125 C search steps read
+505 to 687 nA. The step is now cut toward zero, each bias line prints the
+temperature that ngspice simulated and the run fails when it is more than
+0.01 K from the one asked, and the decks allow 1000 Newton iterations
+(itl1, itl2), with which no analysis falls back (392 nA at -40 C and 695 nA
+at 125 C, equal to a 300 us transient). Run with
+``signoff sim signoff/kilnwatch.toml comparator_hot_trip --corner typical
+--samples 3 -j 3``, all three samples gave a value (at most 0.91 mV), in about
+40 s each against about 2 min before.
+
+3.10 Trip sweep with no operating point at -40 C
+------------------------------------------------
+
+With note 3.9 in place, 59 of the 60 comparator_offset runs gave a value
+(``signoff sim signoff/kilnwatch.toml comparator --corner
+typical,slow_cold,fast_hot --samples 20 -j 5``, worst 1.31 mV after
+calibration), and the weak_start crossing 2 of 3. In slow_cold sample 17 and
+weak_start sample 3 the search ran on a live loop and ended on a code, but
+the operating point at the start of the trip sweep at that code, with cal
+open and vin 50 mV below the threshold, was not found: gmin and source
+stepping failed, and the transient fallback stopped with "timestep too
+small" at xbias.xqa1. On copies of those decks, a temperature sweep from
+27 C before the trip sweep, a 1 TOhm shunt on every node, and a transient
+fallback of 100 us with a 10 us supply ramp each stopped at the same point.
+Leaving out the nodeset on pbias let slow_cold sample 17 through, but at
+weak_start sample 3 two search steps then found no operating point.
+
+The search's operating points, with cal driven, were found in every run. The
+trip sweep now starts there: the analysis sweeps vin twice, and its outer
+step takes a source in series with the cal drive from 0 to -vddd, so the
+second pass, which opens cal, starts from a solved point. The trip finder
+reads only that second pass and fails unless it is exactly the second half
+of the rows with the cal drive at 0. Both cases then gave a value
+(0.44 mV and 0.66 mV after calibration).
 
 4. Controller
 =============

@@ -55,15 +55,44 @@ def test_chattering_output_fails():
 # ------------------------------------------------------------------------------
 # Sweep files
 # ------------------------------------------------------------------------------
-def test_sweep_file_is_read(tmp_path):
+def sweep_text(rows, cal_levels):
+    """wrdata rows (vin, difference, vin, out, vin, half, vin, cal) for two passes."""
+    lines = []
+    for level in cal_levels:
+        for difference, out in rows:
+            lines.append(f" 6.0e-01 {difference:.3e} 6.0e-01 {out:.3e} 6.0e-01 9.0e-01 6.0e-01 {level:.3e}")
+    return "\n".join(lines) + "\n"
+
+
+ROWS = [(-0.01, 0.0), (0.0, 0.9), (0.01, 1.8)]
+
+
+def test_sweep_file_gives_the_pass_with_cal_open(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text(" 5.9e-01 -1.0e-02 5.9e-01 0.0e+00 5.9e-01 9.0e-01\n"
-                    " 6.0e-01  0.0e+00 6.0e-01 9.0e-01 6.0e-01 9.0e-01\n"
-                    " 6.1e-01  1.0e-02 6.1e-01 1.8e+00 6.1e-01 9.0e-01\n")
+    # the first pass, cal driven, holds the output high everywhere
+    path.write_text(sweep_text([(d, 1.8) for d, _ in ROWS], [1.2]) + sweep_text(ROWS, [0.0]))
     difference, out, half = comparator.read_sweep(path)
     assert difference == [-0.01, 0.0, 0.01]
     assert out == [0.0, 0.9, 1.8]
     assert half == 0.9
+
+
+@pytest.mark.parametrize("levels", [(0.0, 1.2),          # passes in the wrong order
+                                    (1.2, 0.5),          # cal never open
+                                    (1.2, 1.2),
+                                    (0.0, 0.0)])         # cal never driven: not two passes
+def test_sweep_without_one_pass_of_cal_open_at_the_end_fails(tmp_path, levels):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(ROWS, levels))
+    with pytest.raises(comparator.BenchError):
+        comparator.read_sweep(path)
+
+
+def test_sweep_with_an_odd_row_count_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(ROWS, [1.2, 0.0]) + sweep_text(ROWS[:1], [0.0]))
+    with pytest.raises(comparator.BenchError):
+        comparator.read_sweep(path)
 
 
 def test_missing_sweep_fails(tmp_path):
@@ -71,7 +100,8 @@ def test_missing_sweep_fails(tmp_path):
         comparator.read_sweep(tmp_path / "sweep.txt")
 
 
-@pytest.mark.parametrize("text", ["", "5.9e-01 -1.0e-02 5.9e-01\n" * 5, "5.9e-01 nan? 1 2 3 4\n" * 5])
+@pytest.mark.parametrize("text", ["", "5.9e-01 -1.0e-02 5.9e-01\n" * 6, "5.9e-01 nan? 1 2 3 4 5 6\n" * 6,
+                                  " 6.0e-01 -1.0e-02 6.0e-01 0.0e+00 6.0e-01 9.0e-01\n" * 6])
 def test_garbled_sweep_fails(tmp_path, text):
     path = tmp_path / "sweep.txt"
     path.write_text(text)
