@@ -306,7 +306,13 @@ step takes a source in series with the cal drive from 0 to -vddd, so the
 second pass, which opens cal, starts from a solved point. The trip finder
 reads only that second pass and fails unless it is exactly the second half
 of the rows with the cal drive at 0. Both cases then gave a value
-(0.44 mV and 0.66 mV after calibration).
+(0.44 mV and 0.66 mV after calibration). The whole row then gave 60 values of
+60, at most 1.31 mV after calibration (``signoff sim signoff/kilnwatch.toml
+comparator --corner typical,slow_cold,fast_hot --samples 20 -j 8``, 952 s of
+wall time). The cost is at -40 C: a slow_cold run takes 150 s on average
+against 46 s at typical, and sample 11 took 729 s. Reaching -40 C in the
+search by a temperature sweep from 27 C, as the hot-trip testbench does, did
+not shorten sample 11 (823 s in a scratch run), so it was not taken.
 
 4. Controller
 =============
