@@ -71,6 +71,22 @@ dfa90f9, without the start-up, failed the same 19 samples in the same way,
 so the start-up was not the cause; note 3.9 gives the cause, which lay in
 the testbench. The start-up is back in kw_bias.
 
+1.6 Static start-up widens dvbe_sigma (open)
+--------------------------------------------
+
+In the CI run of commit ddb7bd9, dvbe_sigma on the extracted array rose to
+0.0569 mV (limit 0.06) from 0.0321 mV in the CI run of dfa90f9. The same
+20 samples with the first cut's kw_bias in a scratch copy gave 0.0321 mV
+again (``signoff sim signoff/kilnwatch.toml core_match --corner typical
+--samples 20 -j 8``), while the static start-up with HBT self-heating back on
+in Qa and Qb gave 0.0569 mV, and so did transients of 200 us in place of
+80 us. At the end of the transient the start-up is off (kick at 0.2 nV, sense
+at 1.79 V in samples 2, 7 and 12). In sample 12 the three rotation phases
+gave 24.7, 26.0 and 37.1 mV with the static start-up against 24.5, 30.4 and
+32.6 mV with the first cut's, so the start-up moves single phases by several
+millivolts and the rotation average by 0.13 mV. The cause is not found yet;
+the row is met with 5 % margin.
+
 2. Core
 =======
 
