@@ -60,30 +60,30 @@ later (see `signoff/pending`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit dfa90f9, copied unchanged.
+as run by `.ci/run` on a clean clone of commit b1d9dd3, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
 simulated from their extracted layouts in every bench that holds them, so
 dvbe_sigma is a figure of the extracted array, and the other blocks from
 their schematics (signoff writes "on the schematic" for every row because at
 least one block of each bench is a schematic). No figure comes from the
-error model yet. The last five rows are the project's own rows.
+error model yet. The rows after the logic and flow rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.08 | mV | typical temp=27 | 29.08 | 29.08 | met on the schematic |
 | dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.81 | uV/K | slow_cold temp=-40 | 95.793 | 95.81 | met on the schematic |
 | dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.517 | uV/K | slow_cold temp=125 | 98.501 | 98.517 | met on the schematic |
-| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.65415 |  | slow_cold temp=27 sample 2 | 0.57116 | 0.65415 | met on the schematic |
-| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.65415 |  | slow_cold temp=27 sample 2 | 0.57116 | 0.65415 | missed on the schematic (stretch) |
-| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.03214 | mV | typical temp=27, sigma of 20 samples | 0.03214 | 0.03214 | met on the schematic |
-| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 |  | mV |  |  |  | not measured |
-| comparator offset before calibration, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.61361 |  | slow_cold temp=27 sample 2 | 0.53711 | 0.61361 | met on the schematic |
+| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.61361 |  | slow_cold temp=27 sample 2 | 0.53711 | 0.61361 | missed on the schematic (stretch) |
+| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.056888 | mV | typical temp=27, sigma of 20 samples | 0.056888 | 0.056888 | met on the schematic |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.3118 | mV | slow_cold sample 10 | 0.0118 | 1.3118 | met on the schematic |
+| comparator offset before calibration, reported | no limit | 1.4537 | mV | typical sample 1 | 0.1112 | 5.6138 | measured on the schematic (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
 | largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.1047 | V | slow_cold temp=-40 | 0.84825 | 1.1047 | met on the schematic |
-| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8275 | uA | typical temp=27 | 9.8275 | 9.8275 | met on the schematic |
-| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 70.41 | deg | slow_cold temp=125 | 70.41 | 77.111 | met on the schematic |
-| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 70.41 | deg | slow_cold temp=125 vdd=1.62 | 70.41 | 77.111 | met on the schematic |
-| PTAT current within 1 % of final after the supply ramp | at most 100 | 14.376 | us | slow_cold temp=-40 | 11.276 | 14.376 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8757 | uA | typical temp=27 | 9.8757 | 9.8757 | met on the schematic |
+| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 | 68.093 | 73.871 | met on the schematic |
+| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 vdd=1.62 | 68.093 | 73.871 | met on the schematic |
+| PTAT current within 1 % of final after the supply ramp | at most 100 | 12.526 | us | typical temp=125 | 11.518 | 12.526 | met on the schematic |
 | model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 |  | mV |  |  |  | not measured |
 | temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 |  | C |  |  |  | not measured |
 | temperature error, stretch goal (model) | at least -1.5, at most 1.5 |  | C |  |  |  | not measured (stretch) |
@@ -95,19 +95,25 @@ error model yet. The last five rows are the project's own rows.
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
 | offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1082 | mV | typical temp=27 | 0.1082 | 0.1082 | met on the schematic |
-| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9517 | mV | typical temp=27 | 0.9517 | 0.9517 | met on the schematic |
-| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 |  | mV |  |  |  | not measured |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9515 | mV | typical temp=27 | 0.9515 | 0.9515 | met on the schematic |
+| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.1618 | mV | typical sample 10 | 0.2923 | 1.1618 | met on the schematic |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln8), every corner at its own supply | at least 0.96, at most 1.04 | 1.0226 |  | fast_hot temp=125 | 1.003 | 1.0226 | met on the schematic |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln8), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0225 |  | fast_hot temp=125 vdd=1.62 | 1.0029 | 1.0225 | met on the schematic |
+| bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 4.2181 | us | slow_cold temp=-40 | 3.4746 | 4.2181 | met on the schematic |
 
 The drawn blocks' own configurations passed whole in the same run
-(`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught, dVbe of the
-drawn groups 29.078 to 29.083 mV; `SIGNOFF PASS kw_mirror`, unit ratio 1.5).
+(`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught;
+`SIGNOFF PASS kw_mirror`). The planted compensation fault was caught through
+the layout.
 
-Two comparator rows give no value in some runs. comparator_offset lost 5 of
-60 runs and comparator_hot_trip 19 of 20, each stopped by the bench's check
-of the bias current (a dead loop after a reset, or the mirror unit settling
-at a different current in two analyses at -40 C, 415.6 and 449.4 nA). Both
-stand in `signoff/pending`. The stretch row vbe_spread_stretch is missed at
-0.654 against 0.5.
+Every transistor row is met at every corner it names. dvbe_sigma is met with
+5 % margin; it rose from 0.032 mV when the static start-up went into kw_bias,
+for a cause not yet found (failure note 1.6). The stretch row
+vbe_spread_stretch is missed. The rows of the error model, the logic
+testbench and the flow are not built yet and stand in `signoff/pending`.
+Runs at corners outside the locked set (the crossings of the specification's
+ranges, and a slow supply sweep of kw_bias) are recorded in
+doc/crossings.rst.
 
 ## 3. Running it
 
@@ -140,11 +146,15 @@ temperature), `make vth-ramp` (one slow
 threshold ramp through vbe1) and `make gmid` (the gm/ID tables used for
 sizing, with `characterization/lookup.py`).
 
-`.ci/run` took 2297 s (38 minutes) of wall time on the 8-core machine for
-commit dfa90f9, almost all of it in `signoff run` of the front end (2242 s
-for its rows). The whole-circuit start-up testbench is the longest part,
-about 7 CPU minutes for each of its 16 runs, then the 20-replica spread
-testbench at about 3 CPU minutes for each of its 6 runs.
+`.ci/run` took 3178 s (53 minutes) of wall time on the 8-core machine
+for commit b1d9dd3, almost all of it in `signoff run` of the front end
+(3124 s for its rows); the run of commit ddb7bd9 before it, with the same
+benches, took 2943 s. Both are over the 45 minutes that CI aims at. In that
+run the start-up testbench's 16 runs took 7 to 11 CPU minutes each and
+started after the 60 comparator runs, and the slow threshold ramp (about
+12 CPU minutes) started last and ran alone for its final minutes. The
+comparator runs take 46 s each at typical and 150 s on average at slow_cold,
+-40 C (failure note 3.10).
 
 ## 4. Documents
 
