@@ -13,6 +13,9 @@ kilnwatch bias restart after a supply dip
 * ------------------------------------------------------------------------------
 
 .param t_dip = 200u
+* the reference point 1 us before the dip, and the supply's return
+.csparam t_ref = {t_dip-1u}
+.csparam t_back = {t_dip+22u}
 vsup   vsrc 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+1u} 0 {t_dip+21u} 0 {t_dip+22u} {vdd})
 rsup   vsrc vdda 10
 
@@ -31,8 +34,7 @@ save vsense#branch vdda tcel ibb xbias.nqb
 tran 20n 400u 0 100n
 
 * The current before the dip is the reference; the supply is back at t_back.
-let t_back = 222e-6
-meas tran ibefore find vsense#branch at=199e-6
+meas tran ibefore find vsense#branch at=$&t_ref
 
 * last time the current is more than 1 % from its value before the dip
 let iptat = vsense#branch
@@ -42,10 +44,7 @@ meas tran away_s when error=0 cross=last
 
 * the loop must end where it was, on its PTAT point
 let ifinal = iptat[last]
-let tk = tcel[last] + 273.15
-let nf = 1.018 * (1 + 1.5e-4 * (tcel[last] - 27))
-let vr = ibb[last] - xbias.nqb[last]
-let ptat_ratio = vr / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(8))
+.include bias_ptat_end.inc
 let final_shift = abs(ifinal / ibefore - 1)
 
 let ibefore_ua = ibefore * 1e6

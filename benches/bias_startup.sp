@@ -36,11 +36,8 @@ let ifinal = iptat[last]
 let error = abs(iptat / ifinal - 1) - 0.01
 meas tran settle_s when error=0 cross=last
 
-* final dVbe across R against nf(T)*VT*ln 8, as in the bias_dc bench
-let tk = tcel[last] + 273.15
-let nf = 1.018 * (1 + 1.5e-4 * (tcel[last] - 27))
-let vr = ibb[last] - xbias.nqb[last]
-let ptat_ratio = vr / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(8))
+* final dVbe across R against nf(T)*VT*ln 8
+.include bias_ptat_end.inc
 .include bias_lv.inc
 
 let ifinal_ua = ifinal * 1e6

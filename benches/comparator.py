@@ -32,6 +32,7 @@ UNIT_LOW    = 0.6
 UNIT_HIGH   = 1.6
 UNIT_SPREAD = 0.02       # largest change of the unit between analyses at one temperature
 TEMP_STEP   = 10         # C, largest temperature step of a continuation
+CAL_OPEN_V  = 0.01       # V, largest cal drive in the pass that the trip finder reads
 
 
 class BenchError(Exception):
@@ -346,9 +347,6 @@ def find_trip(difference, out, threshold):
     index = crossings[0]
     x0, x1, y0, y1 = difference[index - 1], difference[index], out[index - 1], out[index]
     return x0 + (threshold - y0) * (x1 - x0) / (y1 - y0)
-
-
-CAL_OPEN_V = 0.01        # V, largest cal drive in the pass that the trip finder reads
 
 
 def trip_point(folder, name):
