@@ -1,0 +1,104 @@
+# ==============================================================================
+# fit.py  --  read-out coefficients from the typical-corner samples
+# ==============================================================================
+"""python3 -m model.fit RUNS OUTPUT
+
+RUNS holds the model bench's run folders of one signoff sim at the typical
+corner; every folder named typical_sample_N must hold its model.json.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy
+
+from model import readout
+
+# Each range is fitted over its span widened past both thresholds, because
+# the corners move Q1's Vbe by up to about 12 mV (6 C) and the controller's
+# residual offset and hysteresis by 3.5 mV more.
+THRESHOLDS_C = (30.0, 90.0)
+WIDEN_C = 10.0
+SPANS = {
+    "cold": (readout.T_LOW, THRESHOLDS_C[0] + WIDEN_C),
+    "mid":  (THRESHOLDS_C[0] - WIDEN_C, THRESHOLDS_C[1] + WIDEN_C),
+    "hot":  (THRESHOLDS_C[1] - WIDEN_C, readout.T_HIGH),
+}
+
+# The comparator's offset after calibration may be up to 2.5 mV, and the
+# hysteresis moves the trip point by one trim step, about 1 mV.
+WINDOW_V = 3.5e-3
+
+COMMAND = "make coefficients"
+
+
+def load_records(runs):
+    folders = sorted(Path(runs).glob("typical_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise ValueError(f"{runs} holds no typical_sample_N run folders")
+    records = []
+    for folder in folders:
+        path = folder / "model.json"
+        try:
+            record = json.loads(path.read_text())["record"]
+        except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}: {error}") from None
+        if not isinstance(record, list) or not record:
+            raise ValueError(f"{path} holds no record")
+        records.append(record)
+    return records
+
+
+def fit_range(records, name, span):
+    """C1, C2, C3 of D = C1 X^2 + C2 X + C3 by least squares over the span."""
+    low, high = span
+    X, T = [], []
+    for record in records:
+        for row in record:
+            if low <= row["temp"] <= high:
+                X.append(row[f"X_{name}"])
+                T.append(row["temp"])
+    if len(set(T)) < 3:
+        raise ValueError(f"range {name} has {len(set(T))} temperatures in {span}")
+    C1, C2, C3 = numpy.polyfit(X, T, 2)
+    return [float(C1), float(C2), float(C3)]
+
+
+def threshold(records, temp):
+    """Mean Q1 Vbe of the samples at temp: the threshold pin set for temp."""
+    values = [row["V_be1"] for record in records for row in record if row["temp"] == temp]
+    if len(values) != len(records):
+        raise ValueError(f"not every record holds {temp} C")
+    return sum(values) / len(values)
+
+
+def coefficients(records):
+    return {
+        "generated": f"by {COMMAND} (python3 -m model.fit) from {len(records)} typical-corner samples "
+                     "of the model bench; do not edit",
+        "ranges": {name: {"units": readout.UNITS[name], "span_c": list(span), "C": fit_range(records, name, span)}
+                   for name, span in SPANS.items()},
+        "vth1": threshold(records, THRESHOLDS_C[0]),
+        "vth2": threshold(records, THRESHOLDS_C[1]),
+        "window_v": WINDOW_V,
+    }
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise ValueError("usage: python3 -m model.fit RUNS OUTPUT")
+    runs, output = arguments
+    data = coefficients(load_records(runs))
+    Path(output).write_text(json.dumps(data, indent=1) + "\n")
+    for name, values in data["ranges"].items():
+        print(f"{name:4}  units {values['units']}  span {values['span_c']}  C = {values['C']}")
+    print(f"vth1 {data['vth1'] * 1e3:.3f} mV, vth2 {data['vth2'] * 1e3:.3f} mV")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ValueError as error:
+        print(f"coefficient fit failed: {error}", file=sys.stderr)
+        sys.exit(1)
