@@ -9,7 +9,7 @@ DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches layout test check signoff startup compensation vth-ramp trim-lsb plots clean
+.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb plots clean
 
 all: gmid rtl benches layout
 
@@ -58,6 +58,10 @@ check: test signoff
 # whole circuit from supply ramp at the typical corner
 startup: all
 	signoff sim $(CONFIG) startup --corner typical --at temp=27
+
+# controller testbench and reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner typical
 
 # one slow threshold ramp through vbe1 after ready
 vth-ramp: all
