@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model.py  --  error model against the transistors, one corner and sample
+# error_model.py  --  error model against the transistors, one corner and sample
 # ==============================================================================
 """Operating points of bias, mirror and core at -40, 27 and 125 C give the
 model its parameters and the transistors' Vbe. The model then predicts Vbe
