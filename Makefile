@@ -43,6 +43,25 @@ build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)
 	$(PYTHON) benches/lv_nodes.py xdut build
 
 # ------------------------------------------------------------------------------
+# Place and route of kw_ctrl
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/kw_ctrl/base/6_final.gds
+
+.PHONY: flow flow-plot
+
+# routed afresh on every call
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS): rtl/kw_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+	flow/run.sh build/flow
+
+# layout view for the datasheet, generated into doc/plots and committed
+flow-plot: $(FLOW_GDS)
+	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_GDS) doc/plots/kw_ctrl.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
