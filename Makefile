@@ -9,7 +9,7 @@ DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb plots clean
+.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb plots clean coefficients model-plots error-attempts
 
 all: gmid rtl benches layout
 
@@ -87,10 +87,34 @@ vth-ramp: all
 	signoff sim $(CONFIG) vth_ramp --corner typical
 
 # datasheet curves, generated into doc/plots and committed
+# signoff sim judges the function rows at temperatures that they do not name
+# and exits 1, so its verdict is not used here; plots.py fails on any run
+# that failed or printed no figure.
 plots: all
-	signoff sim $(CONFIG) function --corner typical,slow_cold,fast_hot --at temp=-40,-15,10,35,60,85,110,125
+	-signoff sim $(CONFIG) function --corner typical,slow_cold,fast_hot --at temp=-40,-15,10,35,60,85,110,125
 	$(PYTHON) doc/plots.py build/signoff/kilnwatch.sim.function/spec doc/plots
 	$(PYTHON) layout/plot.py build/gds doc/plots
+
+# read-out coefficients from the typical-corner samples, generated into
+# model/coefficients.json and committed
+MODEL_RUNS := build/signoff/kilnwatch.sim.model/spec/model
+
+coefficients: all
+	signoff sim $(CONFIG) model --corner typical --samples 20
+	$(PYTHON) -m model.fit $(MODEL_RUNS) model/coefficients.json
+
+# temperature error against temperature and comparator offsets, from the
+# model's samples at the three corners and the comparator runs of the last
+# whole signoff run (make signoff)
+COMPARATOR_RUNS ?= build/signoff/kilnwatch/spec/comparator
+
+model-plots: all
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 20
+	$(PYTHON) doc/plot_model.py $(MODEL_RUNS) $(COMPARATOR_RUNS) doc/plots
+
+# temperature error of design changes, by the model, from the same runs
+error-attempts:
+	$(PYTHON) characterization/error_attempts.py $(MODEL_RUNS)
 
 # trim DAC step against temperature at the locked corners
 trim-lsb:

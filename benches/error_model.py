@@ -23,7 +23,6 @@ sys.path.insert(0, str(ROOT))
 
 from model import equations, readout  # noqa: E402
 
-SPICE = ROOT / "spice"
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -106,7 +105,6 @@ def deck(header, netlist, full):
         "kilnwatch model: core operating points",
         f".include {header}",
         f".include {netlist}",
-        f".include {SPICE / 'kw_steer.spice'}",
         "",
         "* kw_core is built here from its leaves, so that Q0's unit current and",
         "* each group of compensation units is read through its own ammeter.",

@@ -14,13 +14,15 @@ kilnwatch range change under a slow threshold ramp, whole circuit
 .param ramp=10u
 .param release=20u
 .param tstart=150u
-.param tstop=400u
+.param tstop=275u
 
-* vth1 starts 20 mV below Q1's Vbe at 27 C (cold) and ends 20 mV above (mid).
+* vth1 starts 10 mV below Q1's Vbe at 27 C (cold) and ends 10 mV above (mid),
+* 0.16 mV/us. The trip lies within the residual offset and the hysteresis
+* (about 2.5 mV) of vbe1, so the ramp passes it by several millivolts.
 * vbe1_typ is the function testbench's vbe1 at the typical corner and 27 C.
 .param vbe1_typ=0.5919
-.param vth_low={vbe1_typ-0.02}
-.param vth_high={vbe1_typ+0.02}
+.param vth_low={vbe1_typ-0.01}
+.param vth_high={vbe1_typ+0.01}
 
 Vth1  vth1_s 0 pwl(0 {vth_low} {tstart} {vth_low} {tstop} {vth_high})
 Rth1  vth1_s vth1 10k
@@ -32,7 +34,7 @@ Rth2  vth2_s vth2 10k
 .save v(ready) v(range0) v(range1) v(vbe1) v(vth1)
 
 .control
-tran 50n 400u
+tran 50n 275u
 meas tran ready_s when v(ready)=0.6 rise=1
 .include range_changes.inc
 .endc
