@@ -45,7 +45,8 @@ the row says so, and the part stands in ``signoff/pending``.
      - blocks the function rows and the model match
      - Separate cold and hot windows around nf(T)·(k/q)·ln 3. The model
        uses nf(T).
-     - function_cold, function_hot; model_vbe_match when the model exists
+     - function_cold, function_hot; model_vbe_match (the model uses nf(T)
+       and matches the transistors within 0.24 mV at -40, 27 and 125 C)
    * - 4
      - About 8 pF of gate on pbias puts the second pole at 0.55 MHz with
        gm2 = 25 uS, leaving 47 degrees at a 0.5 MHz crossover.
@@ -58,7 +59,8 @@ the row says so, and the part stands in ``signoff/pending``.
        taken at 27 C, so the Vbe term at 125 C is 1.25 C against 0.5 C.
      - costs margin
      - Qa:Qb is 8:64 and the budget is taken at 125 C.
-     - temperature_error, not built yet (the model comes later)
+     - temperature_error (model, 3 sigma of 20 samples at each of the three
+       corners, with the bias pair's and Q0's mismatch in every sample)
    * - 6
      - lv_max_v over every lv device includes the vddd cells, which see
        1.32 V at the fast corner.
@@ -114,8 +116,9 @@ Each is entered below with what was done about it.
        resistors, fast_hot: bcs HBTs with wcs resistors), R has an rppd
        body, and the compensation unit is sized on the crossed pairs
        (finding 10 below).
-     - every transistor row at the crossed corners; temperature_error when
-       the error model exists (listed in ``signoff/pending``)
+     - every transistor row at the crossed corners; temperature_error at
+       slow_cold and fast_hot, the crossed pairs, missed and listed in
+       ``signoff/pending`` (failure note 7.4)
    * - 2
      - No row checks the trim codes that the real controller finds with the
        real comparators. A polarity slip between kw_ctrl and kw_range ends
@@ -175,8 +178,8 @@ what covers each are listed below.
        pair that cancels the first-order TC. Compensation unit sized on the
        crossed pairs.
      - function rows and every whole-circuit row at the crossed corners;
-       the sizing sweep in the compensation note; temperature_error when
-       the model exists
+       the sizing sweep in the compensation note; temperature_error, run at
+       both crossed corners and missed (failure note 7.4)
    * - 11
      - kw_bias keeps a zero-current DC solution, so comparator_offset loses
        four runs after a reset and the opamp bench reaches its operating
@@ -205,8 +208,8 @@ what covers each are listed below.
      - blocks temperature_error
      - The design goes to the floor (rppd-bodied R, Q0 of 32 instances,
        unit count set at each range's hot end).
-     - temperature_error when the model exists, with its attempts in the
-       failure notes
+     - temperature_error with its three attempts in failure note 7.4; the
+       row is missed and listed in ``signoff/pending``
    * - 15
      - The spread totals carry mismatch that compensation does not remove,
        and one dead replica in a run without compensation makes the ratio
