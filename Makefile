@@ -9,7 +9,7 @@ DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches layout test check signoff startup compensation vth-ramp trim-lsb plots clean
+.PHONY: all gmid rtl benches layout test check signoff startup compensation vth-ramp trim-lsb noise plots clean
 
 all: gmid rtl benches layout
 
@@ -72,6 +72,16 @@ plots: all
 # trim DAC step against temperature at the locked corners
 trim-lsb:
 	$(PYTHON) characterization/trim_lsb.py
+
+# noise estimates from .noise at the locked corners
+NOISE := characterization/noise.toml
+
+noise: all
+	set -e; for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(NOISE) noise_core --corner $$corner -j 2 --out build/noise/$$corner/core; \
+	  signoff sim $(NOISE) noise_resistor noise_comparator --corner $$corner -j 2 --out build/noise/$$corner/blocks; \
+	done
+	$(PYTHON) characterization/noise.py build/noise
 
 # compensation unit sweep over the HBT corner sets
 compensation:
