@@ -9,7 +9,7 @@ DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb plots clean coefficients model-plots error-attempts
+.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb noise plots clean coefficients model-plots error-attempts
 
 all: gmid rtl benches layout
 
@@ -119,6 +119,16 @@ error-attempts:
 # trim DAC step against temperature at the locked corners
 trim-lsb:
 	$(PYTHON) characterization/trim_lsb.py
+
+# noise estimates from .noise at the locked corners
+NOISE := characterization/noise.toml
+
+noise: all
+	set -e; for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(NOISE) noise_core --corner $$corner -j 2 --out build/noise/$$corner/core; \
+	  signoff sim $(NOISE) noise_resistor noise_comparator --corner $$corner -j 2 --out build/noise/$$corner/blocks; \
+	done
+	$(PYTHON) characterization/noise.py build/noise
 
 # compensation unit sweep over the HBT corner sets
 compensation:
