@@ -423,3 +423,71 @@ separate (TGO.e, NW.b1), and the kit's ntap1 cell brought nBuLay that broke
 NBL.c and NBL.d. The PMOS cells now abut so that their wells merge, and an n+
 tie drawn along the bottom of the row inside the merged well holds every P+
 region within the 20 um of LU.a.
+
+7. Error model
+==============
+
+7.1 Operating points of the core with units switched out
+--------------------------------------------------------
+
+The model testbench first took its points from plain ``.op`` runs of bias,
+mirror and core. With a unit group switched out, its tie node floats, and
+every run met a singular matrix on the units' internal nodes and fell back to
+ngspice's transient operating point, four times in six. The testbench now
+runs one transient from the supply ramp at each temperature, switches the
+groups in one after the other and steps the rotation, and reads each setting
+after its own settling time. A reading whose output still moves by more than
+20 uV in the last 5 us gives no figure.
+
+7.2 Substrate share of the unit current
+---------------------------------------
+
+Q0's current taken as the mirror unit less the tie ammeters was 4 % high at
+27 C, so Q0's size came out as 28.8 instances instead of 32. The parasitic
+pnp of a saturated unit carries part of its base current into the substrate,
+past the tie. The model now counts that share (the card's isp) apart, and
+Q0 and the unit groups come out at 32.0, 1280 and 320 instances of Nx = 1.
+
+7.3 Q0 at 125 C
+---------------
+
+With the ideal diode law the model missed the transistors by +3.2 mV with
+four units at 125 C and by 0.9 mV with six. Three terms of the card were
+missing. The forward Early factor of the transfer current follows the
+base-emitter depletion charge, whose built-in potential falls with
+temperature. The collector-substrate junctions of Q0 and of every unit group
+switched out leak 3.5 nA an Nx = 8 instance at 125 C, and the floating tie of
+an off group passes that current from Q0's base. The -1 of the n = 2 diodes
+is 0.75 % of their current at 0.33 V and 125 C. With all three the largest
+difference is 0.24 mV (fast_hot, 125 C).
+
+7.4 Temperature error at the crossed corners (open)
+---------------------------------------------------
+
+temperature_error is missed at both crossed corners. In the model run of
+commit 7d74171 (``signoff sim signoff/kilnwatch.toml model --corner
+typical,slow_cold,fast_hot --samples 20``, the same bench and coefficients
+as CI) the row's figure is -4.44 C at slow_cold (mean -3.19 C, sigma
+0.42 C over 20 samples) and +3.88 C at fast_hot (mean +2.65 C); typical gives
+-1.76 to +1.86 C. The worst point is 125 C in the hot range. The mean alone
+misses at slow_cold, where wcs HBTs and bcs resistors (R x 0.89) both raise
+Q0's Vbe, so no change to matching can close the row. The budget of the
+architecture put this corner at about 4.7 C at the floor of the kit.
+
+Three changes to the design were tried with the model. Each takes the block
+simulations of every sample of that run, applies the change to the model's
+parameters, fits the read-out again on the typical samples and takes the
+row's figure (``make error-attempts``). None was built, because none closes
+the row.
+
+1. Unit counts per range. Every one of the 27 assignments of 4, 5 or 6 units
+   to the three ranges was tried. The best (cold 4, mid 6, hot 5) gives
+   -4.37 C at slow_cold against -4.44 C for the built 6, 5, 4.
+2. Larger compensation units. Units of 1.5 and 2 times their area give
+   -4.22 and -4.11 C (slow_cold mean -2.79 C at twice the area). The unit
+   sizing sweep of the compensation note already showed that more area
+   trades the HBT term for a larger resistor term.
+3. Q0 and Q1 at half or twice their unit current give -4.31 and -4.62 C.
+
+The best figure of the built design stays -4.44 C, and the row stands in
+``signoff/pending`` with that figure.
