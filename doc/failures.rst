@@ -491,3 +491,15 @@ the row.
 
 The best figure of the built design stays -4.44 C, and the row stands in
 ``signoff/pending`` with that figure.
+
+8. Continuous integration
+=========================
+
+8.1 Start-up run over its time-out
+----------------------------------
+
+In the CI run of commit 2a00d7c the start-up testbench at slow_cold and
+110 C had not finished after the bench's 20 minutes, so startup, lv_stress
+and range_hold had no value there and the run failed. The same run took 18
+minutes in the CI run of commit b1d9dd3, with fewer benches beside it. The
+circuit and deck are unchanged, and the time-out is now 40 minutes.

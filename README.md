@@ -14,9 +14,11 @@ small controller on sg13g2_stdcell calibrates their offset after reset.
 Every analog block is transistors. The BJT array and the mirror bank are
 drawn in common centroid by a script from the kit's device cells, pass DRC
 and LVS, and are simulated from their extracted netlists in every bench that
-holds them. The other blocks are simulated from their schematics. The error
-model, the logic testbench and the controller's place-and-route flow come
-later (see `signoff/pending`).
+holds them. The other blocks are simulated from their schematics. A Python
+error model (`model/`) takes its parameters from block simulations at each
+corner and sample and gives the temperature error of the read-out. The
+controller has a self-checking testbench and an Icarus reset test, and is
+placed and routed by the kit's stock OpenROAD flow (`flow/`).
 
 ## 1. Block diagram
 
@@ -140,11 +142,21 @@ bash .ci/run
 ```
 
 `make check` is the test command that `.ci/run` calls. Other targets are
-`make layout` (the drawn blocks' GDS in `build/gds`), `make compensation`
-(the compensation unit sweep), `make trim-lsb` (the trim step against
-temperature), `make vth-ramp` (one slow
-threshold ramp through vbe1) and `make gmid` (the gm/ID tables used for
-sizing, with `characterization/lookup.py`).
+listed below.
+
+| Target | What it makes |
+|---|---|
+| `make layout` | the drawn blocks' GDS in `build/gds` |
+| `make logic` | the controller's testbench and reset test |
+| `make flow`, `make flow-plot` | kw_ctrl routed in `build/flow`, and its picture |
+| `make coefficients` | the read-out coefficients in `model/coefficients.json`, from 20 typical samples |
+| `make model-plots` | the temperature error and comparator offset curves of the datasheet |
+| `make error-attempts` | the temperature error of the design changes in failure note 7.4 |
+| `make noise` | noise estimates from `.noise` at the three corners |
+| `make plots` | the Vbe and ΔVbe curves and the layout views |
+| `make compensation`, `make trim-lsb` | the compensation unit sweep, the trim step against temperature |
+| `make vth-ramp` | one slow threshold ramp through vbe1 |
+| `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
 `.ci/run` took 3178 s (53 minutes) of wall time on the 8-core machine
 for commit b1d9dd3, almost all of it in `signoff run` of the front end
