@@ -62,13 +62,14 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit b1d9dd3, copied unchanged.
+as run by `.ci/run` on a clean clone of commit 75d68a4, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
 simulated from their extracted layouts in every bench that holds them, so
 dvbe_sigma is a figure of the extracted array, and the other blocks from
 their schematics (signoff writes "on the schematic" for every row because at
-least one block of each bench is a schematic). No figure comes from the
-error model yet. The rows after the logic and flow rows are the project's own.
+least one block of each bench is a schematic). The two model rows come from
+the error model, whose parameters are block simulations of the same corner
+and sample. The rows after the flow rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,14 +87,14 @@ error model yet. The rows after the logic and flow rows are the project's own.
 | bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 | 68.093 | 73.871 | met on the schematic |
 | bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 vdd=1.62 | 68.093 | 73.871 | met on the schematic |
 | PTAT current within 1 % of final after the supply ramp | at most 100 | 12.526 | us | typical temp=125 | 11.518 | 12.526 | met on the schematic |
-| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 |  | mV |  |  |  | not measured |
-| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 |  | C |  |  |  | not measured |
-| temperature error, stretch goal (model) | at least -1.5, at most 1.5 |  | C |  |  |  | not measured (stretch) |
-| self-checking bench around the comparator model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing, antenna and placement violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 | 0.2383 | mV | fast_hot | 0.0364 | 0.2383 | met on the schematic |
+| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 | -4.4365 | C | slow_cold, 3sigma of 20 samples | -4.4365 | 3.8844 | missed on the schematic |
+| temperature error, stretch goal (model) | at least -1.5, at most 1.5 | -4.4365 | C | slow_cold, 3sigma of 20 samples | -4.4365 | 3.8844 | missed on the schematic (stretch) |
+| self-checking bench around the comparator model, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 | 797.83 | ns | typical | 797.83 | 797.83 | met |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.11329 | ns | typical | 0.11329 | 0.11329 | met |
+| routing, antenna and placement violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
 | offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1082 | mV | typical temp=27 | 0.1082 | 0.1082 | met on the schematic |
@@ -105,17 +106,20 @@ error model yet. The rows after the logic and flow rows are the project's own.
 
 The drawn blocks' own configurations passed whole in the same run
 (`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught;
-`SIGNOFF PASS kw_mirror`). The planted compensation fault was caught through
-the layout.
+`SIGNOFF PASS kw_mirror`). All three planted faults of the front end were
+caught: compensation wired to Q1 (function_typical), the PTAT resistor built
+of rsil alone (model_vbe_match, 14.2 mV) and a SAR that clears the wrong bit
+(logic_bench).
 
-Every transistor row is met at every corner it names. dvbe_sigma is met with
-5 % margin; it rose from 0.032 mV when the static start-up went into kw_bias,
-for a cause not yet found (failure note 1.6). The stretch row
-vbe_spread_stretch is missed. The rows of the error model, the logic
-testbench and the flow are not built yet and stand in `signoff/pending`.
-Runs at corners outside the locked set (the crossings of the specification's
-ranges, and a slow supply sweep of kw_bias) are recorded in
-doc/crossings.rst.
+Every transistor, logic and flow row is met at every corner it names.
+temperature_error is missed at both crossed corners, -4.44 C at slow_cold and
++3.88 C at fast_hot, and stands in `signoff/pending` with that figure; the
+three changes tried are in failure note 7.4. dvbe_sigma is met with 5 %
+margin; it rose from 0.032 mV when the static start-up went into kw_bias, for
+a cause not yet found (failure note 1.6). The stretch rows
+vbe_spread_stretch and temperature_error_stretch are missed. Runs at corners
+outside the locked set (the crossings of the specification's ranges, and a
+slow supply sweep of kw_bias) are recorded in doc/crossings.rst.
 
 ## 3. Running it
 
@@ -158,15 +162,15 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` took 3178 s (53 minutes) of wall time on the 8-core machine
-for commit b1d9dd3, almost all of it in `signoff run` of the front end
-(3124 s for its rows); the run of commit ddb7bd9 before it, with the same
-benches, took 2943 s. Both are over the 45 minutes that CI aims at. In that
-run the start-up testbench's 16 runs took 7 to 11 CPU minutes each and
-started after the 60 comparator runs, and the slow threshold ramp (about
-12 CPU minutes) started last and ran alone for its final minutes. The
-comparator runs take 46 s each at typical and 150 s on average at slow_cold,
--40 C (failure note 3.10).
+`.ci/run` took 2937 s (49 minutes) of wall time on the 8-core machine
+for commit 75d68a4, almost all of it in `signoff run` of the front end. That
+is over the 45 minutes that CI aims at. The start-up testbench's 16 runs take
+7 to 15 CPU minutes each and start after the 60 comparator runs, because
+signoff starts runs in the order of the rows; the slow threshold ramp and
+the calibration check are project rows, so they start last and run alone
+for their final minutes. The run before it, of commit 2a00d7c, took 3396 s
+and failed because one start-up run passed the bench's time-out of 20
+minutes (failure note 8.1).
 
 ## 4. Documents
 
