@@ -12,15 +12,16 @@ in the run folder for the coefficient fit.
 """
 
 import json
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+from comparator import BenchError, environment  # noqa: E402
 from model import equations, readout  # noqa: E402
 
 
@@ -56,10 +57,6 @@ PROBES = ("v(tcel)", "v(vbe)", "v(vbe1)", "v(vbe2)", "i(vq0)", "i(vt4)", "i(vt5)
 
 FAILURE  = re.compile(r"^.*(\berror\b|timestep too small|aborted).*$", re.M | re.I)
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -208,14 +205,6 @@ def readings(columns, temp, settings):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def environment():
-    try:
-        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from None
-    return header, netlist, Path(folder)
-
-
 def simulate(folder, text):
     (folder / "model.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=subprocess.PIPE,

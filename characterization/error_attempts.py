@@ -30,7 +30,7 @@ BUILT = dict(readout.UNITS)
 def load(runs):
     parameters = {}
     for corner in CORNERS:
-        folders = sorted(Path(runs).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        folders = fit.sample_folders(runs, corner)
         if len(folders) < 2:
             raise SystemExit(f"{runs}: {len(folders)} samples at {corner}")
         try:

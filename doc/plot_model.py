@@ -23,13 +23,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import readout  # noqa: E402
+from model import fit, readout  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
 def sample_folders(runs, corner):
-    folders = sorted(Path(runs).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    folders = fit.sample_folders(runs, corner)
     if len(folders) < 2:
         raise SystemExit(f"{runs}: {len(folders)} samples at {corner}")
     return folders

@@ -2,6 +2,7 @@
 # equations.py  --  Vbe, dVbe and the PTAT current against temperature
 # ==============================================================================
 
+import functools
 import math
 import re
 from pathlib import Path
@@ -20,12 +21,6 @@ t_nf  = 1.5e-4           # 1/K
 
 TRANSFER = (4.81e-17 * 0.25, n_f0, 2.30, 1.056)     # is, nf, xis, ea
 
-# Q0 is diode-connected (Vbc = 0), so only its base-emitter diodes add.
-Q0_BASE = {
-    "ibei": (1.9e-19 * 0.25, 1.066, 3.30, 1.056),   # nei, xii, eaie
-    "iben": (4.0e-16 * 0.25, 2.00, 3.30, 1.12),     # nen, xin, eane
-}
-
 # A compensation unit in deep saturation (emitter and collector tied) draws
 # every forward base current of the card and the parasitic pnp's transfer
 # current into the substrate; the npn's own transfer current circulates
@@ -39,6 +34,9 @@ UNIT_BASE = {
     "ibenp": (2.0e-14 * 0.25, 1.96, 3.30, 1.12),    # ncn, xin, eanc
     "isp":   (4.0e-20 * 0.25, 1.04, 2.30, 1.12),    # nfp, xis, eais
 }
+
+# Q0 is diode-connected (Vbc = 0), so only its base-emitter diodes add.
+Q0_BASE = {name: UNIT_BASE[name] for name in ("ibei", "iben")}
 
 # Reverse leakage of the collector-substrate junction, per instance: (I at
 # tnom for Nx = 1 and its exponent of Nx*0.25, emission coefficient, X, E_a).
@@ -81,6 +79,9 @@ def n_f(T):
     return n_f0 * (1 + t_nf * (T - T_nom))
 
 
+# The saturation currents and pe depend on T alone, and every Vbe solve
+# calls them at each step of its bisection, so they are kept.
+@functools.lru_cache(maxsize=None)
 def I_sat(term, T, factor=1.0):
     """A saturation current of the card at T (VBIC law)."""
     I_nom, n, X, E_a = term
@@ -94,6 +95,7 @@ def diode(term, V, T, factor=1.0):
     return I_sat(term, T, factor) * math.expm1(V / (n * V_T(T)))
 
 
+@functools.lru_cache(maxsize=None)
 def P_E_at(T):
     """The card's built-in potential pe at T (VBIC mapping)."""
     r = T / T_nom
@@ -157,9 +159,9 @@ def dV_R(T, delta):
     return n_f(T) * V_T(T) * LN_8 * (1 + d0 + d1 * dT + d2 * dT ** 2)
 
 
-def I_PTAT(T, R_nom, delta, m):
-    """Q0's mirror unit: m times the loop current dV_R / R."""
-    return m * dV_R(T, delta) / R(T, R_nom)
+def I_PTAT(T, R_nom, delta):
+    """Q0's mirror unit, dV_R / R, with R_nom the resistance that carries it at tnom."""
+    return dV_R(T, delta) / R(T, R_nom)
 
 
 # ------------------------------------------------------------------------------

@@ -33,8 +33,13 @@ WINDOW_V = 3.5e-3
 COMMAND = "make coefficients"
 
 
+def sample_folders(runs, corner):
+    """The run folders CORNER_sample_N of one signoff sim, in the order of N."""
+    return sorted(Path(runs).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+
+
 def load_records(runs):
-    folders = sorted(Path(runs).glob("typical_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    folders = sample_folders(runs, "typical")
     if not folders:
         raise ValueError(f"{runs} holds no typical_sample_N run folders")
     records = []

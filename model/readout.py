@@ -53,7 +53,6 @@ def parameters(points, corner):
     six = points[NOM, "u6"]
 
     I_nom = off["i(vq0)"]
-    dV_R_nom = off["v(ib)"] - off["v(xbias.nqb)"]
     leakage = sum(off[f"i(vt{group})"] for group in ("4", "5", "6"))
     a_Q0 = (I_nom - leakage) / eq.I_Q0(off["v(vbe)"], T, 1.0, corner)
     # The tie ammeters read all of a unit's base current but the parasitic
@@ -76,7 +75,7 @@ def parameters(points, corner):
     V_be1_nom = _rotation_mean(points, NOM, "v(vbe1)")
     a_Q1 = Q1_UNITS * I_nom / eq.I_Q0(V_be1_nom, T, 1.0, corner)
     return {
-        "corner": corner, "I_nom": I_nom, "R_nom": R_nom, "delta": list(delta), "dV_R_nom": dV_R_nom,
+        "corner": corner, "I_nom": I_nom, "R_nom": R_nom, "delta": list(delta),
         "a_Q0": a_Q0, "a_group": a_group, "rho": rho,
         "a_Q1": a_Q1,
     }
@@ -85,18 +84,22 @@ def parameters(points, corner):
 # ------------------------------------------------------------------------------
 # Model at one temperature
 # ------------------------------------------------------------------------------
-def model_at(temp, units, fitted):
-    """Vbe of Q0 with units switched in, dVbe and Q1's Vbe at temp (C)."""
-    T = eq.kelvin(temp)
-    I = eq.I_PTAT(T, fitted["R_nom"], fitted["delta"], 1.0)
+def V_be_at(T, I, units, fitted):
+    """Q0's Vbe at T (K) with units switched in and I from the mirror."""
     on = GROUPS.get(units, ())
     a_units = sum(fitted["a_group"][group] for group in on)
     # leakage of Q0's collector and of the groups switched out (Nx = 8 instances)
     I_off = eq.I_leak(T, 1, fitted["a_Q0"])
     I_off += sum(eq.I_leak(T, 8, fitted["a_group"][group] / 8) for group in fitted["a_group"] if group not in on)
-    V_be = eq.V_be(T, I, fitted["a_Q0"], a_units, fitted["corner"], I_off)
+    return eq.V_be(T, I, fitted["a_Q0"], a_units, fitted["corner"], I_off)
+
+
+def model_at(temp, units, fitted):
+    """Vbe of Q0 with units switched in, dVbe and Q1's Vbe at temp (C)."""
+    T = eq.kelvin(temp)
+    I = eq.I_PTAT(T, fitted["R_nom"], fitted["delta"])
     return {
-        "V_be": V_be,
+        "V_be": V_be_at(T, I, units, fitted),
         "dV_be": eq.dV_be(T, fitted["rho"]),
         "V_be1": eq.V_be1(T, Q1_UNITS * I, fitted["a_Q1"], fitted["corner"]),
         "I": I,
@@ -160,11 +163,13 @@ def record(fitted):
     """The model over -40 to 125 C: X = dVbe / Vbe of each range, and Q1's Vbe."""
     rows = []
     for temp in grid():
+        T = eq.kelvin(temp)
+        I = eq.I_PTAT(T, fitted["R_nom"], fitted["delta"])
+        dV_be = eq.dV_be(T, fitted["rho"])
         row = {"temp": temp}
         for name, units in UNITS.items():
-            model = model_at(temp, units, fitted)
-            row[f"X_{name}"] = model["dV_be"] / model["V_be"]
-        row["V_be1"] = model["V_be1"]
+            row[f"X_{name}"] = dV_be / V_be_at(T, I, units, fitted)
+        row["V_be1"] = eq.V_be1(T, Q1_UNITS * I, fitted["a_Q1"], fitted["corner"])
         rows.append(row)
     return rows
 

@@ -61,8 +61,8 @@ def test_composite_r_and_ptat_current():
     assert eq.R(eq.T_nom, 1e5) == 1e5
     assert eq.R(eq.T_nom + 100, 1e5) == pytest.approx(1e5 * (1 + eq.R_tc2 * 1e4))
     # no loop error: the current rises as nf(T) T / R(T)
-    I_27 = eq.I_PTAT(eq.T_nom, 1e5, (0, 0, 0), 1.0)
-    I_125 = eq.I_PTAT(eq.kelvin(125), 1e5, (0, 0, 0), 1.0)
+    I_27 = eq.I_PTAT(eq.T_nom, 1e5, (0, 0, 0))
+    I_125 = eq.I_PTAT(eq.kelvin(125), 1e5, (0, 0, 0))
     ratio = eq.n_f(eq.kelvin(125)) * eq.kelvin(125) / (eq.n_f0 * eq.T_nom) / (1 + eq.R_tc2 * 98 ** 2)
     assert I_125 / I_27 == pytest.approx(ratio)
 
