@@ -95,13 +95,13 @@ plots: all
 	$(PYTHON) doc/plots.py build/signoff/kilnwatch.sim.function/spec doc/plots
 	$(PYTHON) layout/plot.py build/gds doc/plots
 
-# read-out coefficients from the typical-corner samples, generated into
-# model/coefficients.json and committed
+# read-out coefficients from the typical-corner samples, plain, trimmed and
+# trimmed with the compensation off, generated into model/ and committed
 MODEL_RUNS := build/signoff/kilnwatch.sim.model/spec/model
 
 coefficients: all
 	signoff sim $(CONFIG) model --corner typical --samples 20
-	$(PYTHON) -m model.fit $(MODEL_RUNS) model/coefficients.json
+	$(PYTHON) -m model.fit $(MODEL_RUNS) model
 
 # temperature error against temperature and comparator offsets, from the
 # model's samples at the three corners and the comparator runs of the last

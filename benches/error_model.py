@@ -7,11 +7,13 @@ model its parameters and the transistors' Vbe. The model then predicts Vbe
 at every count of compensation units and temperature, and the temperature
 read-out with the committed coefficients gives the error over -40 to 125 C.
 
-Prints vbe_error_mv, dvbe_error_mv and temp_error_c, and writes model.json
-in the run folder for the coefficient fit.
+Prints vbe_error_mv, dvbe_error_mv and temp_error_c, the same error after a
+one-point trim with the compensation on and off, and the rotated pair's
+ratio term, and writes model.json in the run folder for the coefficient fit.
 """
 
 import json
+import os
 import re
 import subprocess
 import sys
@@ -22,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from comparator import BenchError, environment  # noqa: E402
-from model import equations, readout  # noqa: E402
+from model import equations, readout, trim  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -227,8 +229,17 @@ def with_mismatch(header):
     return bool(re.search(r"(?im)^\.lib\s+\S*cornerHBT\.lib\s+\S+_mismatch\s*$", Path(header).read_text()))
 
 
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise BenchError("SIGNOFF_CORNER is not set")
+    return name
+
+
 def main():
     header, netlist, folder = environment()
+    corner_label = corner_name()
+    trim.frozen_noise(corner_label)
     full = not with_mismatch(header)
     simulate(folder, deck(header, netlist, full))
     points = {}
@@ -245,6 +256,9 @@ def main():
 
     coefficients = readout.load_coefficients(ROOT / "model/coefficients.json")
     error = readout.temperature_error(record, coefficients)
+    trimmed = trim.figures(record, trim.load_coefficients(ROOT / "model/coefficients_trimmed.json", True),
+                           trim.load_coefficients(ROOT / "model/coefficients_trimmed_off.json", False),
+                           corner_label)
     # The match is a figure of the runs with no mismatch, at -40, 27 and 125 C;
     # a mismatch sample runs its whole sequence at 27 C alone.
     if match:
@@ -254,6 +268,25 @@ def main():
         print(f"dvbe_error_mv = {abs(match['dvbe_error_mv']):.4f}")
     print(f"largest error {error['worst_c']:+.3f} C at {error['worst_at_c']:g} C in range {error['worst_range']}")
     print(f"temp_error_c = {error['worst_c']:.4f}")
+
+    # Trimmed read-out. Both constant terms are estimates: the frozen noise
+    # is 3 sigma of the .noise figures of one read over trim.READS reads, and
+    # T_0's error is the bound that the datasheet asks of the test floor.
+    on, off = trimmed["trimmed"], trimmed["trimmed_off"]
+    print(f"trimmed at {trim.T_0:g} C in range {on['trim_range']}: largest error {on['noiseless_c']:+.3f} C "
+          f"at {on['worst_at_c']:g} C in range {on['worst_range']} with no noise")
+    print(f"estimates, largest over the grid: frozen noise of {trim.READS} reads {trimmed['noise_term_c']:.3f} C, "
+          f"T_0 known to {trim.T_0_ERROR:g} C {trimmed['T_0_term_c']:.3f} C, together {on['constant_term_c']:.3f} C")
+    print(f"temp_error_trimmed_c = {on['worst_c']:.4f}")
+    print(f"temp_error_trimmed_off_c = {off['worst_c']:.4f}")
+
+    # The sample's dVbe against the typical mean, as a gain error at 125 C
+    # after trim. The extracted array is written with each rotated group as
+    # one npn13G2 of one mismatch draw, so this term is pessimistic there;
+    # the schematic's sigma(dVbe) of 0.0176 mV gives the constant beside it,
+    # at 3 sigma.
+    print(f"ratio_term_c = {trimmed['ratio_term_c']:.4f}")
+    print(f"ratio_term_schematic_c = {trimmed['ratio_term_schematic_c']:.4f}")
 
 
 if __name__ == "__main__":

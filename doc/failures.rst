@@ -503,3 +503,54 @@ In the CI run of commit 2a00d7c the start-up testbench at slow_cold and
 and range_hold had no value there and the run failed. The same run took 18
 minutes in the CI run of commit b1d9dd3, with fewer benches beside it. The
 circuit and deck are unchanged, and the time-out is now 40 minutes.
+
+9. One-point trim
+=================
+
+The figures below come from the model run of commit db85097 (``signoff sim
+signoff/kilnwatch.toml model --corner typical,slow_cold,fast_hot --samples
+20``), read by ``python3 -m model.summary RUNS [T_0]``, which rebuilds each
+sample's record from its parameters. They include the frozen noise of 36
+trim reads and a T_0 known to 0.1 C, both estimates.
+
+9.1 Trimmed fit with no fixed point
+-----------------------------------
+
+Refitting the read-out to typical samples trimmed with the read-out's own
+coefficients did not settle in 30 rounds. A PTAT offset common to every
+sample moves the trims and the fit together, so nothing holds it. Each
+typical sample is now trimmed to the samples' mean X at T_0, and the
+quadratics are fitted once to those trimmed samples.
+
+9.2 Trim at 27 C
+----------------
+
+Trimmed at 27 C, the row gave -1.26 to -0.41 C at typical, -1.44 to -0.49 C
+at slow_cold and -1.59 to -0.42 C at fast_hot, so fast_hot missed +-1.5 C.
+The error that is not PTAT grows with the distance from T_0, and from 27 C
+the 125 C end is 98 C away. Moving T_0 from 25 to 35 C moved the mean error
+at 125 C from -0.33 to +0.11 C, more than the 0.2 C first estimated, and at
+27 C, 3 C under vth1, several samples could trim in either the cold or the
+mid range. T_0 is now 50 C, near the middle of the range and 20 C inside
+the mid range, which gives +0.70 to +1.07 C, +0.79 to +1.11 C and +0.70 to
++1.25 C. 144 reads at 27 C would also have met the row (-1.44 C at
+fast_hot), with less margin.
+
+9.3 Noise and T_0 bounds added read by read
+-------------------------------------------
+
+Adding the two bounds to every read with that read's own sign let a
+sample's worst error change sign wherever its high and low extremes were
+close. The row's sigma then grew with no physical cause, and slow_cold gave
+-2.29 to +0.79 C at T_0 = 27 C. The largest shift that the two bounds cause
+anywhere is now added to the sample's worst error with that error's sign,
+which still bounds every read.
+
+9.4 Trimmed fit held through T_0
+--------------------------------
+
+The least-squares fit leaves about 0.3 C of residual at T_0, which the trim
+turns into a PTAT error of the same sign over the range. Holding the ranges
+that contain T_0 to read T_0 exactly at the mean X removed it, but left
+error curves of both signs, and slow_cold at T_0 = 50 C gave -3.07 to
++2.55 C. The plain least-squares fit is kept.

@@ -1,10 +1,11 @@
 # ==============================================================================
 # fit.py  --  read-out coefficients from the typical-corner samples
 # ==============================================================================
-"""python3 -m model.fit RUNS OUTPUT
+"""python3 -m model.fit RUNS FOLDER
 
 RUNS holds the model bench's run folders of one signoff sim at the typical
 corner; every folder named typical_sample_N must hold its model.json.
+FOLDER receives the plain, trimmed and compensation-off trimmed coefficients.
 """
 
 import json
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from model import readout
+from model import readout, trim
 
 # Each range is fitted over its span widened past both thresholds, because
 # the corners move Q1's Vbe by up to about 12 mV (6 C) and the controller's
@@ -31,6 +32,12 @@ SPANS = {
 WINDOW_V = 3.5e-3
 
 COMMAND = "make coefficients"
+
+FILES = {
+    "plain":        "coefficients.json",
+    "trimmed":      "coefficients_trimmed.json",
+    "trimmed_off":  "coefficients_trimmed_off.json",
+}
 
 
 def sample_folders(runs, corner):
@@ -55,14 +62,15 @@ def load_records(runs):
     return records
 
 
-def fit_range(records, name, span):
-    """C1, C2, C3 of D = C1 X^2 + C2 X + C3 by least squares over the span."""
+def fit_range(records, name, span, X_of=None):
+    """C1, C2, C3 of D = C1 X^2 + C2 X + C3 by least squares over the span;
+    X_of(row, index of the record) gives X, by default the record's X of the range."""
     low, high = span
     X, T = [], []
-    for record in records:
+    for index, record in enumerate(records):
         for row in record:
             if low <= row["temp"] <= high:
-                X.append(row[f"X_{name}"])
+                X.append(X_of(row, index) if X_of else row[f"X_{name}"])
                 T.append(row["temp"])
     if len(set(T)) < 3:
         raise ValueError(f"range {name} has {len(set(T))} temperatures in {span}")
@@ -90,15 +98,69 @@ def coefficients(records):
     }
 
 
+# ------------------------------------------------------------------------------
+# Trimmed read-out
+# ------------------------------------------------------------------------------
+def plain_decision(V_be1, data):
+    return "cold" if V_be1 > data["vth1"] else "mid" if V_be1 > data["vth2"] else "hot"
+
+
+def trimmed_coefficients(records, compensation=True, T_0=trim.T_0):
+    """Coefficients refitted to the trimmed X of the typical samples.
+
+    Each sample is trimmed at T_0, in the range of the plain decision, to the
+    samples' mean X there. A trim to the read-out's own T_0 would leave any
+    PTAT offset common to all samples free between the trims and the fit.
+    With the compensation off every range reads Q0's Vbe with no units,
+    through its own quadratic.
+    """
+    trim.check_T_0(T_0)
+    for record in records:
+        trim.check_record(record)
+    plain = coefficients(records)
+    rows_0 = [trim.row_at(record, T_0) for record in records]
+    X_0 = {name: sum(row["dV_be"] / trim.V_be(row, name, compensation) for row in rows_0) / len(rows_0)
+           for name in readout.UNITS}
+
+    trimmed = []
+    for row in rows_0:
+        name = plain_decision(row["V_be1"], plain)
+        trimmed.append((trim.V_be(row, name, compensation) - row["dV_be"] / X_0[name], row["dV_be"]))
+
+    def X_of(name):
+        return lambda row, index: trim.X_trimmed(row, name, *trimmed[index], compensation)
+
+    data = {key: plain[key] for key in ("vth1", "vth2", "window_v")}
+    data["ranges"] = {name: {"units": readout.UNITS[name] if compensation else 0, "span_c": list(span),
+                             "C": fit_range(records, name, span, X_of(name))}
+                      for name, span in SPANS.items()}
+
+    dV_be_nom = sum(trim.row_at(record, readout.NOM)["dV_be"] for record in records) / len(records)
+    return {
+        "generated": f"by {COMMAND} (python3 -m model.fit) from {len(records)} typical-corner samples "
+                     f"of the model bench, trimmed at T_0, compensation {'on' if compensation else 'off'}; "
+                     "do not edit",
+        "T_0_c": T_0, "compensation": compensation, "dV_be_nom": dV_be_nom,
+        **data,
+    }
+
+
 def main(arguments):
     if len(arguments) != 2:
-        raise ValueError("usage: python3 -m model.fit RUNS OUTPUT")
-    runs, output = arguments
-    data = coefficients(load_records(runs))
-    Path(output).write_text(json.dumps(data, indent=1) + "\n")
-    for name, values in data["ranges"].items():
-        print(f"{name:4}  units {values['units']}  span {values['span_c']}  C = {values['C']}")
-    print(f"vth1 {data['vth1'] * 1e3:.3f} mV, vth2 {data['vth2'] * 1e3:.3f} mV")
+        raise ValueError("usage: python3 -m model.fit RUNS FOLDER")
+    runs, folder = arguments
+    records = load_records(runs)
+    sets = {
+        "plain":       coefficients(records),
+        "trimmed":     trimmed_coefficients(records, compensation=True),
+        "trimmed_off": trimmed_coefficients(records, compensation=False),
+    }
+    for key, data in sets.items():
+        Path(folder, FILES[key]).write_text(json.dumps(data, indent=1) + "\n")
+        print(FILES[key])
+        for name, values in data["ranges"].items():
+            print(f"  {name:4}  units {values['units']}  span {values['span_c']}  C = {values['C']}")
+    print(f"vth1 {sets['plain']['vth1'] * 1e3:.3f} mV, vth2 {sets['plain']['vth2'] * 1e3:.3f} mV")
 
 
 if __name__ == "__main__":

@@ -160,15 +160,18 @@ def grid():
 
 
 def record(fitted):
-    """The model over -40 to 125 C: X = dVbe / Vbe of each range, and Q1's Vbe."""
+    """The model over -40 to 125 C: Q0's Vbe in each range and with no units
+    (off), dVbe, X = dVbe / Vbe of each range, and Q1's Vbe."""
     rows = []
     for temp in grid():
         T = eq.kelvin(temp)
         I = eq.I_PTAT(T, fitted["R_nom"], fitted["delta"])
         dV_be = eq.dV_be(T, fitted["rho"])
-        row = {"temp": temp}
+        row = {"temp": temp, "dV_be": dV_be}
         for name, units in UNITS.items():
-            row[f"X_{name}"] = dV_be / V_be_at(T, I, units, fitted)
+            row[f"V_be_{name}"] = V_be_at(T, I, units, fitted)
+            row[f"X_{name}"] = dV_be / row[f"V_be_{name}"]
+        row["V_be_off"] = V_be_at(T, I, 0, fitted)
         row["V_be1"] = eq.V_be1(T, Q1_UNITS * I, fitted["a_Q1"], fitted["corner"])
         rows.append(row)
     return rows
