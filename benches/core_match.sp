@@ -45,6 +45,9 @@ end
 
 * a transient that stopped short prints no figure
 let dvbe_mv = (dvbe_0 + dvbe_1 + dvbe_2) / 3 * 1e3
+let dvbe_phase0_mv = dvbe_0 * 1e3
+let dvbe_phase1_mv = dvbe_1 * 1e3
+let dvbe_phase2_mv = dvbe_2 * 1e3
 if stop_0 lt 79.99u
   echo "phase 0 transient stopped at $&stop_0 s"
 else
@@ -55,6 +58,9 @@ else
       echo "phase 2 transient stopped at $&stop_2 s"
     else
       print dvbe_mv
+      print dvbe_phase0_mv
+      print dvbe_phase1_mv
+      print dvbe_phase2_mv
     end
   end
 end

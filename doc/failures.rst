@@ -503,3 +503,17 @@ In the CI run of commit 2a00d7c the start-up testbench at slow_cold and
 and range_hold had no value there and the run failed. The same run took 18
 minutes in the CI run of commit b1d9dd3, with fewer benches beside it. The
 circuit and deck are unchanged, and the time-out is now 40 minutes.
+
+11. Settling after a rotation step
+==================================
+
+11.1 Sparse solver stalled at the start of the supply ramp
+----------------------------------------------------------
+
+The settling testbench (``benches/dem_settle.sp``) with the extracted array
+ran at -40 C in one minute, but at 125 C (typical corner) it had not reached
+1 us of the supply ramp after 15 minutes of CPU. Its initial point needed gmin
+stepping with a missing pivot in the sparse solver, which the core testbenches
+without level shifters and buffers do not show. The same deck on the
+schematic array, and the deck with KLU selected, reach the end of the run in
+under a minute, so the deck selects KLU.
