@@ -554,3 +554,17 @@ turns into a PTAT error of the same sign over the range. Holding the ranges
 that contain T_0 to read T_0 exactly at the mean X removed it, but left
 error curves of both signs, and slow_cold at T_0 = 50 C gave -3.07 to
 +2.55 C. The plain least-squares fit is kept.
+
+11. Settling after a rotation step
+==================================
+
+11.1 Sparse solver stalled at the start of the supply ramp
+----------------------------------------------------------
+
+The settling testbench (``benches/dem_settle.sp``) with the extracted array
+ran at -40 C in one minute, but at 125 C (typical corner) it had not reached
+1 us of the supply ramp after 15 minutes of CPU. Its initial point needed gmin
+stepping with a missing pivot in the sparse solver, which the core testbenches
+without level shifters and buffers do not show. The same deck on the
+schematic array, and the deck with KLU selected, reach the end of the run in
+under a minute, so the deck selects KLU.
