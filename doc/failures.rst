@@ -71,21 +71,46 @@ dfa90f9, without the start-up, failed the same 19 samples in the same way,
 so the start-up was not the cause; note 3.9 gives the cause, which lay in
 the testbench. The start-up is back in kw_bias.
 
-1.6 Static start-up widens dvbe_sigma (open)
---------------------------------------------
+1.6 dvbe_sigma on the extracted array (closed)
+---------------------------------------------
 
-In the CI run of commit ddb7bd9, dvbe_sigma on the extracted array rose to
-0.0569 mV (limit 0.06) from 0.0321 mV in the CI run of dfa90f9. The same
-20 samples with the first cut's kw_bias in a scratch copy gave 0.0321 mV
-again (``signoff sim signoff/kilnwatch.toml core_match --corner typical
---samples 20 -j 8``), while the static start-up with HBT self-heating back on
-in Qa and Qb gave 0.0569 mV, and so did transients of 200 us in place of
-80 us. At the end of the transient the start-up is off (kick at 0.2 nV, sense
-at 1.79 V in samples 2, 7 and 12). In sample 12 the three rotation phases
-gave 24.7, 26.0 and 37.1 mV with the static start-up against 24.5, 30.4 and
-32.6 mV with the first cut's, so the start-up moves single phases by several
-millivolts and the rotation average by 0.13 mV. The cause is not found yet;
-the row is met with 5 % margin.
+dvbe_sigma on the extracted array rose to 0.0569 mV (limit 0.06) from
+0.0321 mV between the CI runs of commits dfa90f9 and ddb7bd9, the same runs
+that brought the static start-up into kw_bias, so the start-up was first
+suspected. The cause is the extracted netlist, not the start-up. signoff's
+extraction writes the emitters of a drawn npn13G2 array that share their
+three nets as one device, and where their count equals an Nx that the
+schematic uses elsewhere it writes one device of that Nx. Each rotated group
+G0, G1 and G2 is drawn as eight Nx = 1 instances, and the compensation units
+are Nx = 8, so each group comes back as one npn13G2 of Nx = 8 with one
+mismatch draw of 10 % instead of eight draws that average to 10 %/√8. The
+extracted netlist holds one nx = 8 device for each group against eight
+Nx = 1 instances in the schematic, while Q0 keeps its 32 instances
+(``grep '^X'`` of the extracted ``kw_bjt_array.spice`` in the run's
+netlists folder against ``spice/kw_bjt_array.spice``). The 0.0321 mV of
+dfa90f9, which a scratch copy with the first cut's kw_bias gave again, came
+from the same inflated draws: a bias generator with other devices takes
+other values from the seeded sequence, and with one draw for each group of
+eight a figure of 20 samples moves widely between two such sets. That
+sequence effect was not traced device by device.
+
+The same 20 samples at typical, 27 C, give the figures below
+(``signoff sim signoff/kilnwatch.toml core_match --corner typical --samples
+20``, with ``--schematic`` for the schematic array, on commit db85097).
+
+===================  =====================  ==================================
+Array                σ(ΔVbe), 3 phases      σ of one phase (phase 0, 1, 2)
+===================  =====================  ==================================
+schematic            0.0176 mV              1.12, 1.23, 1.08 mV
+extracted            0.0569 mV              3.59, 2.98, 3.51 mV
+===================  =====================  ==================================
+
+The extracted figure is pessimistic by about three times and is a
+limitation of the extraction, not of the design. No device is re-sized to
+step round it. The row is judged on the extracted array and is met, and the
+schematic figure is reported beside it in the README and the datasheet.
+The temperature error rows carry the same inflated ΔVbe mismatch in their
+mismatch term.
 
 2. Core
 =======
