@@ -58,7 +58,7 @@ let i_ua   = vsense#branch * 1e6
 let vr     = v(ibb) - v(xbias.nqb)
 let tk     = v(tcel) + 273.15
 let nf     = 1.018 * (1 + 1.5e-4 * (v(tcel) - 27))
-let vptat  = nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(8)
+let vptat  = nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24)
 let ptat   = vr / vptat
 let pb_op  = v(pbias)
 let dc_ok  = v(dcok)

@@ -36,7 +36,7 @@ let ifinal = iptat[last]
 let error = abs(iptat / ifinal - 1) - 0.01
 meas tran settle_s when error=0 cross=last
 
-* final dVbe across R against nf(T)*VT*ln 8
+* final dVbe across R against nf(T)*VT*ln 24
 .include bias_ptat_end.inc
 .include bias_lv.inc
 

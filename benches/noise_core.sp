@@ -279,7 +279,7 @@ set plot_op = $curplot
 * loop and outputs at the operating point
 let tk      = v(tcel) + 273.15
 let nf      = 1.018 * (1 + 1.5e-4 * (v(tcel) - 27))
-let ptat    = (v(ibb) - v(xbias.nqb)) / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(8))
+let ptat    = (v(ibb) - v(xbias.nqb)) / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24))
 let dc_ok   = v(dcok)
 let i_bias  = vsense#branch * 1e6
 let vbe_mv  = v(vbe) * 1e3

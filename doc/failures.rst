@@ -503,3 +503,54 @@ In the CI run of commit 2a00d7c the start-up testbench at slow_cold and
 and range_hold had no value there and the run failed. The same run took 18
 minutes in the CI run of commit b1d9dd3, with fewer benches beside it. The
 circuit and deck are unchanged, and the time-out is now 40 minutes.
+
+10. Bias current mismatch
+=========================
+
+10.1 PTAT current sigma above 1.4 %
+-----------------------------------
+
+The PTAT branch current of the first cut (Qa:Qb = 8:64, both branches at
+1 uA, op-amp load 4u/8u) had a sigma over mean of 2.45 % at -40 C, 2.23 % at
+27 C and 2.05 % at 125 C (bias_sigma testbench, typical, 20 samples, the
+extracted mirror). The contributions below were split with the kit's mm_ok
+instance parameter. Switching a group off also changes the draws of every
+device after it in the netlist: with the input pair off the sigma rose to
+3.31 %. Each figure is therefore the sigma of the per-sample difference
+between two runs whose earlier devices keep their draws (the op-amp and Qa:Qb
+off against Qa:Qb alone off for the load, the mirror off against all on with
+the schematic mirror for the units).
+
+The split is given in the following table, as sigma over mean of the current.
+
+=========================================  ========  ========  ========
+Mismatch of                                 -40 C     27 C      125 C
+=========================================  ========  ========  ========
+every device (the whole sample)             2.45 %    2.23 %    2.05 %
+Qa:Qb, 8:64                                 2.05 %    2.05 %    2.01 %
+op-amp load, 4u/8u                          1.68 %    1.26 %    0.87 %
+op-amp input pair, with R and the rest      0.88 %    0.69 %    0.52 %
+mirror units, ia and ib                     0.12 %    0.10 %    0.07 %
+=========================================  ========  ========  ========
+
+At -40 C the load is 0.71 mV at the input and the pair 0.37 mV, against a
+loop voltage of 42.5 mV. The fix uses three levers together. Qa and Qb are 16
+and 128 instances, Qa runs at three times Qb's current (three mirror units
+against one, so the supply current is unchanged), and the loop holds
+nf·VT·ln 24 across R, which is 1.53 times larger and tripled R to
+167 kOhm. The load has four times its area at the same W/L (8u/16u). With the
+feedback factor 1.53 times larger, the Miller capacitor grew by the same
+factor and the nulling resistor moved with it, which gave a lowest phase
+margin of 66.7° before the load was changed. The larger load puts its mirror
+pole lower, and the lowest margin is now 58.7° (slow_cold, 125 C). The
+sigma is 1.13 % at -40 C, 1.02 % at 27 C and 0.94 % at 125 C.
+
+10.2 Dead-state operating point of a mismatch sample
+----------------------------------------------------
+
+Started from the dead state, as in the bias_dc testbench, sample 19 at
+125 C met a singular matrix among Qa's parallel instances, and ngspice's
+transient fallback failed after 11 minutes. The bias_sigma testbench now
+starts pbias one unit's Vsg below vdda and leaves the start-up to bias_dc.
+Any run that still falls back to a transient prints no current, so the row
+has no value.

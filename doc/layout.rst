@@ -51,7 +51,7 @@ at each end. The order from left to right is given below.
 
 ::
 
-    dummy ic1 iu4 ib ia iu2 iu0 iu1 iu3 ia ib iq0 ic2 dummy
+    dummy ic1 ib iu4 ia iu2 iu0 iu1 iu3 ia ia iq0 ic2 dummy
 
 The gates are joined by one Metal1 line over the gate contacts. The row
 measures 325 x 13 um.

@@ -12,11 +12,14 @@
 Xamp  ib   ia   pbias pbias vdda vss kw_opamp
 
 * ------------------------------------------------------------------------------
-* Qa, 8 instances
+* Qa, 16 instances at three times Qb's current
 * ------------------------------------------------------------------------------
 
 * Self-heating is off in Qa and Qb. They dissipate microwatts, and the kit's
 * thermal node stalls the operating point at zero current and at -40 C.
+* 16:128 with p = 3: VT*0.1*sqrt(1/16 + 1/128) / (VT*ln 24) = 0.83 % of current.
+* Neither count may equal an Nx in use, since an extracted array joins such
+* emitters into one device with one mismatch draw.
 
 XQA1  ia   ia   vss vss npn13G2 Nx=1 selft=0
 XQA2  ia   ia   vss vss npn13G2 Nx=1 selft=0
@@ -26,93 +29,179 @@ XQA5  ia   ia   vss vss npn13G2 Nx=1 selft=0
 XQA6  ia   ia   vss vss npn13G2 Nx=1 selft=0
 XQA7  ia   ia   vss vss npn13G2 Nx=1 selft=0
 XQA8  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA9  ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA10 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA11 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA12 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA13 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA14 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA15 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA16 ia   ia   vss vss npn13G2 Nx=1 selft=0
 
 * ------------------------------------------------------------------------------
 * R, rppd body, rhigh and rsil cancel its first-order TC
 * ------------------------------------------------------------------------------
 
-* R = 54.75 kOhm at 27 C typical (nf*VT*ln8 / 1 uA), tc1 0, tc2 +0.52 ppm/K^2
+* R = 167.4 kOhm at 27 C typical (nf*VT*ln24 / 0.5 uA), tc1 0, tc2 +0.52 ppm/K^2
 * corner factors at 27 C: bcs 0.890, wcs 1.110 (0.888 and 1.112 at -40 C)
+* Three equal chains, each the former 54.75 kOhm R with every length 1.9 %
+* longer, so the contact share and the TC balance stay as they were.
 * rppd body, 92 % of R: the kit's lowest-spread type (+-10 %, +170 ppm/K)
-XRP1  ib   nr1  vss rppd  w=1u   l=48.85u
-XRP2  nr1  nr2  vss rppd  w=1u   l=48.85u
-XRP3  nr2  nr3  vss rppd  w=1u   l=48.85u
-XRP4  nr3  nrs  vss rppd  w=1u   l=48.85u
 * rsil, 0.5 % of R, kept short because it only widens the spread. It is the
 * fine TC adjustment, 0.4 ppm/K a square against -57 ppm/K for rhigh.
-XRS   nrs  nrh  vss rsil  w=0.5u l=20u
 * rhigh, 7.3 % of R, cancels the +170 ppm/K of the body, the rsil and the
 * -950 ppm/K of the rppd contacts
-XRH   nrh  nqb  vss rhigh w=2u   l=5.51u
+XRP1  ib   nr1  vss rppd  w=1u   l=49.77u
+XRP2  nr1  nr2  vss rppd  w=1u   l=49.77u
+XRP3  nr2  nr3  vss rppd  w=1u   l=49.77u
+XRP4  nr3  nrs  vss rppd  w=1u   l=49.77u
+XRS1  nrs  nrh  vss rsil  w=0.5u l=20.38u
+XRH1  nrh  nrp1 vss rhigh w=2u   l=5.614u
+XRP5  nrp1 nr5  vss rppd  w=1u   l=49.77u
+XRP6  nr5  nr6  vss rppd  w=1u   l=49.77u
+XRP7  nr6  nr7  vss rppd  w=1u   l=49.77u
+XRP8  nr7  nrs2 vss rppd  w=1u   l=49.77u
+XRS2  nrs2 nrh2 vss rsil  w=0.5u l=20.38u
+XRH2  nrh2 nrp2 vss rhigh w=2u   l=5.614u
+XRP9  nrp2 nr9  vss rppd  w=1u   l=49.77u
+XRP10 nr9  nr10 vss rppd  w=1u   l=49.77u
+XRP11 nr10 nr11 vss rppd  w=1u   l=49.77u
+XRP12 nr11 nrs3 vss rppd  w=1u   l=49.77u
+XRS3  nrs3 nrh3 vss rsil  w=0.5u l=20.38u
+XRH3  nrh3 nqb  vss rhigh w=2u   l=5.614u
 
 * ------------------------------------------------------------------------------
-* Qb, 64 instances
+* Qb, 128 instances
 * ------------------------------------------------------------------------------
 
-XQB1  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB2  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB3  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB4  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB5  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB6  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB7  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB8  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB9  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB10 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB11 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB12 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB13 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB14 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB15 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB16 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB17 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB18 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB19 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB20 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB21 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB22 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB23 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB24 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB25 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB26 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB27 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB28 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB29 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB30 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB31 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB32 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB33 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB34 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB35 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB36 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB37 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB38 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB39 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB40 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB41 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB42 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB43 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB44 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB45 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB46 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB47 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB48 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB49 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB50 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB51 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB52 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB53 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB54 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB55 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB56 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB57 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB58 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB59 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB60 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB61 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB62 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB63 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB64 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB1   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB2   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB3   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB4   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB5   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB6   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB7   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB8   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB9   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB10  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB11  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB12  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB13  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB14  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB15  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB16  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB17  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB18  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB19  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB20  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB21  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB22  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB23  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB24  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB25  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB26  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB27  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB28  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB29  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB30  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB31  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB32  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB33  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB34  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB35  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB36  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB37  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB38  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB39  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB40  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB41  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB42  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB43  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB44  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB45  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB46  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB47  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB48  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB49  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB50  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB51  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB52  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB53  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB54  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB55  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB56  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB57  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB58  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB59  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB60  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB61  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB62  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB63  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB64  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB65  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB66  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB67  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB68  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB69  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB70  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB71  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB72  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB73  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB74  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB75  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB76  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB77  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB78  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB79  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB80  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB81  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB82  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB83  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB84  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB85  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB86  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB87  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB88  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB89  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB90  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB91  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB92  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB93  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB94  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB95  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB96  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB97  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB98  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB99  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB100 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB101 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB102 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB103 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB104 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB105 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB106 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB107 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB108 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB109 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB110 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB111 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB112 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB113 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB114 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB115 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB116 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB117 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB118 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB119 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB120 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB121 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB122 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB123 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB124 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB125 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB126 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB127 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB128 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -141,9 +230,9 @@ XS5   pbias kick  vss  vss  sg13_hv_nmos w=1u   l=2u   as=0.4p ad=0.4p ps=2.8u p
 * Wiring
 * ------------------------------------------------------------------------------
 
-Cw_ia    ia    vss 10f
-Cw_ib    ib    vss 10f
-Cw_nqb   nqb   vss 20f
+Cw_ia    ia    vss 20f
+Cw_ib    ib    vss 15f
+Cw_nqb   nqb   vss 40f
 Cw_pbias pbias vss 20f
 Cw_sense sense vss 2f
 Cw_kick  kick  vss 2f

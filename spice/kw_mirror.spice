@@ -6,11 +6,11 @@
 
 .subckt kw_mirror pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda
 
-* generator branches, two units each
+* generator branches, Qa at three times Qb's current (ln 24 across R)
 XA1   ia   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 XA2   ia   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
+XA3   ia   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 XB1   ib   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
-XB2   ib   pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u
 
 * Q0, one unit: two would need units of 50 instead of 40 for the same spread
 XQ0   iq0  pbias vdda vdda sg13_hv_pmos w=10u l=20u as=4p ad=4p ps=20.8u pd=20.8u

@@ -20,17 +20,20 @@ XMT   tail  pbias ntail vdda sg13_hv_pmos w=20u  l=20u as=8p    ad=8p    ps=40.8
 XM1   nd    inn   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 XM2   n1    inp   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 
-* load, gm/ID 21, long for offset
-XM3   nd    nd    vss   vss  sg13_lv_nmos w=4u   l=8u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u
-XM4   n1    nd    vss   vss  sg13_lv_nmos w=4u   l=8u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u
+* load, gm/ID 21. Its offset led the loop's current error (0.71 mV at the
+* input at 4u/8u against 0.37 mV for the pair), so it has four times that area
+* at the same W/L, which halves its share.
+XM3   nd    nd    vss   vss  sg13_lv_nmos w=8u   l=16u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM4   n1    nd    vss   vss  sg13_lv_nmos w=8u   l=16u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-* nine load fingers, so 2.3 uA at the balanced first-stage level. Fingers stay
-* at the load's 4 um because narrow lv devices carry a third of the current
-* per square in weak inversion.
+* nine times the load's W/L, so 2.3 uA at the balanced first-stage level.
+* Fingers stay 4 um wide because narrow lv devices carry a third of the
+* current per square in weak inversion, and L stays at 8 um to keep gate
+* area off n1.
 XM5   nc    n1    vss   vss  sg13_lv_nmos w=36u  l=8u  ng=9 as=6.8p ad=6.8p ps=45u pd=45u
 
 * hv cascode keeps nc near the level of nb when out rails
@@ -55,10 +58,11 @@ XMB3  nb    nb    vss   vss  sg13_lv_nmos w=0.5u l=10u as=0.2p  ad=0.2p  ps=1.8u
 * Compensation
 * ------------------------------------------------------------------------------
 
-* crossover near 0.2 MHz with the 8 pF pbias line
-XCC   nz    n1    cap_cmim w=31.6u l=31.6u
-* zero on the output pole
-XRZ   out   nz    vss  rhigh w=0.5u l=34u
+* crossover near 0.2 MHz with the 8 pF pbias line. The area is 1.53 times the
+* first cut's, as is the loop's feedback factor with ln 24 across R in place of ln 8.
+XCC   nz    n1    cap_cmim w=39.1u l=39.1u
+* zero on the output pole, (CL + Cc) / (gm2 Cc) with the larger Cc
+XRZ   out   nz    vss  rhigh w=0.5u l=24u
 
 * ------------------------------------------------------------------------------
 * Wiring
@@ -66,7 +70,7 @@ XRZ   out   nz    vss  rhigh w=0.5u l=34u
 
 Cw_tail tail vss 5f
 Cw_ntail ntail vss 2f
-Cw_nd   nd   vss 3f
+Cw_nd   nd   vss 5f
 Cw_n1   n1   vss 8f
 Cw_nc   nc   vss 3f
 Cw_ncg  ncg  vss 3f
