@@ -512,9 +512,11 @@ circuit and deck are unchanged, and the time-out is now 40 minutes.
 
 The PTAT branch current of the first cut (Qa:Qb = 8:64, both branches at
 1 uA, op-amp load 4u/8u) had a sigma over mean of 2.45 % at -40 C, 2.23 % at
-27 C and 2.05 % at 125 C (bias_sigma testbench, typical, 20 samples, the
-extracted mirror). The contributions below were split with the kit's mm_ok
-instance parameter. Switching a group off also changes the draws of every
+27 C and 2.05 % at 125 C, against the 1.4 % of the bias_current_sigma row
+(``signoff sim signoff/kilnwatch.toml bias_sigma --corner typical --at
+temp=-40,27,125 --samples 20``, extracted mirror). The contributions below
+were split with the kit's mm_ok instance parameter in copies of the
+netlists. Switching a group off also changes the draws of every
 device after it in the netlist: with the input pair off the sigma rose to
 3.31 %. Each figure is therefore the sigma of the per-sample difference
 between two runs whose earlier devices keep their draws (the op-amp and Qa:Qb
@@ -534,16 +536,30 @@ mirror units, ia and ib                     0.12 %    0.10 %    0.07 %
 =========================================  ========  ========  ========
 
 At -40 C the load is 0.71 mV at the input and the pair 0.37 mV, against a
-loop voltage of 42.5 mV. The fix uses three levers together. Qa and Qb are 16
-and 128 instances, Qa runs at three times Qb's current (three mirror units
-against one, so the supply current is unchanged), and the loop holds
-nf·VT·ln 24 across R, which is 1.53 times larger and tripled R to
-167 kOhm. The load has four times its area at the same W/L (8u/16u). With the
-feedback factor 1.53 times larger, the Miller capacitor grew by the same
-factor and the nulling resistor moved with it, which gave a lowest phase
-margin of 66.7° before the load was changed. The larger load puts its mirror
-pole lower, and the lowest margin is now 58.7° (slow_cold, 125 C). The
-sigma is 1.13 % at -40 C, 1.02 % at 27 C and 0.94 % at 125 C.
+loop voltage of 42.5 mV. Three changes act together. Qa and Qb are 16 and
+128 instances. Qa runs at three times Qb's current, from three mirror units
+against one, so the supply current is unchanged, and the loop holds
+nf·VT·ln 24 across R, 1.53 times more than before. R is three of the former
+chains in series (167.4 kOhm for one 0.5 uA unit). The load has four times
+its area at the same W/L (8u/16u). The feedback factor is 1.53 times larger,
+so the Miller capacitor grew by that factor and the nulling resistor followed
+the moved pole. That gave a lowest phase margin of 66.7° before the load was
+changed (``signoff sim signoff/kilnwatch.toml opamp --corner CORNER`` at
+typical, slow_cold and fast_hot, both temperature ends, own supply and
+1.62 V). The larger load lowers its mirror pole, and the lowest margin is
+now 58.7° (slow_cold, 125 C). The sigma is now 1.13 % at -40 C, 1.02 % at
+27 C and 0.94 % at 125 C (the same bias_sigma command). The 27 C figure
+comes from a run that started each sample from the dead state. At -40 C that
+start and the start of note 10.2 give the same currents.
+
+With the smaller bias term the spread ratio of the totals is 0.428 to 0.495
+over the six samples of the vbe_spread row (``signoff sim
+signoff/kilnwatch.toml vbe_spread --corner CORNER`` at typical, slow_cold and
+fast_hot), against 0.537 to 0.614 before, so vbe_spread_stretch is now met.
+dvbe_sigma reads 0.0409 mV (``signoff sim signoff/kilnwatch.toml core_match
+--corner typical --samples 20``) against 0.0569 mV before (note 1.6).
+Qa:Qb of 144 instances makes each run of the comparator testbench about
+20 % longer (four samples at typical: 202 s of CPU against 169 s).
 
 10.2 Dead-state operating point of a mismatch sample
 ----------------------------------------------------

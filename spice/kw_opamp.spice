@@ -58,8 +58,8 @@ XMB3  nb    nb    vss   vss  sg13_lv_nmos w=0.5u l=10u as=0.2p  ad=0.2p  ps=1.8u
 * Compensation
 * ------------------------------------------------------------------------------
 
-* crossover near 0.2 MHz with the 8 pF pbias line. The area is 1.53 times the
-* first cut's, as is the loop's feedback factor with ln 24 across R in place of ln 8.
+* Crossover near 0.2 MHz with the 8 pF pbias line. The area is 1.53 times
+* the first cut's, as is the feedback factor with ln 24 across R, not ln 8.
 XCC   nz    n1    cap_cmim w=39.1u l=39.1u
 * zero on the output pole, (CL + Cc) / (gm2 Cc) with the larger Cc
 XRZ   out   nz    vss  rhigh w=0.5u l=24u
