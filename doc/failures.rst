@@ -580,6 +580,73 @@ that contain T_0 to read T_0 exactly at the mean X removed it, but left
 error curves of both signs, and slow_cold at T_0 = 50 C gave -3.07 to
 +2.55 C. The plain least-squares fit is kept.
 
+10. Bias current mismatch
+=========================
+
+10.1 PTAT current sigma above 1.4 %
+-----------------------------------
+
+The PTAT branch current of the first cut (Qa:Qb = 8:64, both branches at
+1 uA, op-amp load 4u/8u) had a sigma over mean of 2.45 % at -40 C, 2.23 % at
+27 C and 2.05 % at 125 C, against the 1.4 % of the bias_current_sigma row
+(``signoff sim signoff/kilnwatch.toml bias_sigma --corner typical --at
+temp=-40,27,125 --samples 20``, extracted mirror). The contributions below
+were split with the kit's mm_ok instance parameter in copies of the
+netlists. Switching a group off also changes the draws of every
+device after it in the netlist: with the input pair off the sigma rose to
+3.31 %. Each figure is therefore the sigma of the per-sample difference
+between two runs whose earlier devices keep their draws (the op-amp and Qa:Qb
+off against Qa:Qb alone off for the load, the mirror off against all on with
+the schematic mirror for the units).
+
+The split is given in the following table, as sigma over mean of the current.
+
+=========================================  ========  ========  ========
+Mismatch of                                 -40 C     27 C      125 C
+=========================================  ========  ========  ========
+every device (the whole sample)             2.45 %    2.23 %    2.05 %
+Qa:Qb, 8:64                                 2.05 %    2.05 %    2.01 %
+op-amp load, 4u/8u                          1.68 %    1.26 %    0.87 %
+op-amp input pair, with R and the rest      0.88 %    0.69 %    0.52 %
+mirror units, ia and ib                     0.12 %    0.10 %    0.07 %
+=========================================  ========  ========  ========
+
+At -40 C the load is 0.71 mV at the input and the pair 0.37 mV, against a
+loop voltage of 42.5 mV. Three changes act together. Qa and Qb are 16 and
+128 instances. Qa runs at three times Qb's current, from three mirror units
+against one, so the supply current is unchanged, and the loop holds
+nf·VT·ln 24 across R, 1.53 times more than before. R is three of the former
+chains in series (167.4 kOhm for one 0.5 uA unit). The load has four times
+its area at the same W/L (8u/16u). The feedback factor is 1.53 times larger,
+so the Miller capacitor grew by that factor and the nulling resistor followed
+the moved pole. That gave a lowest phase margin of 66.7° before the load was
+changed (``signoff sim signoff/kilnwatch.toml opamp --corner CORNER`` at
+typical, slow_cold and fast_hot, both temperature ends, own supply and
+1.62 V). The larger load lowers its mirror pole, and the lowest margin is
+now 58.7° (slow_cold, 125 C). The sigma is now 1.13 % at -40 C, 1.02 % at
+27 C and 0.94 % at 125 C (the same bias_sigma command). The 27 C figure
+comes from a run that started each sample from the dead state. At -40 C that
+start and the start of note 10.2 give the same currents.
+
+With the smaller bias term the spread ratio of the totals is 0.428 to 0.495
+over the six samples of the vbe_spread row (``signoff sim
+signoff/kilnwatch.toml vbe_spread --corner CORNER`` at typical, slow_cold and
+fast_hot), against 0.537 to 0.614 before, so vbe_spread_stretch is now met.
+dvbe_sigma reads 0.0409 mV (``signoff sim signoff/kilnwatch.toml core_match
+--corner typical --samples 20``) against 0.0569 mV before (note 1.6).
+Qa:Qb of 144 instances makes each run of the comparator testbench about
+20 % longer (four samples at typical: 202 s of CPU against 169 s).
+
+10.2 Dead-state operating point of a mismatch sample
+----------------------------------------------------
+
+Started from the dead state, as in the bias_dc testbench, sample 19 at
+125 C met a singular matrix among Qa's parallel instances, and ngspice's
+transient fallback failed after 11 minutes. The bias_sigma testbench now
+starts pbias one unit's Vsg below vdda and leaves the start-up to bias_dc.
+Any run that still falls back to a transient prints no current, so the row
+has no value.
+
 11. Settling after a rotation step
 ==================================
 
