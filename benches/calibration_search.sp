@@ -8,6 +8,7 @@ kilnwatch calibration search: trim codes of the whole circuit with known offsets
 * Default tolerance for the long transient, as in the start-up bench. The trip
 * sweeps switch back to 1e-4.
 .option reltol=1e-3
+.options klu
 
 .param vddd=1.2
 .param ramp=10u
@@ -54,6 +55,8 @@ let injection_error = abs(injected1 - offset1) + abs(injected2 - offset2)
 * ------------------------------------------------------------------------------
 * Start-up and calibration
 * ------------------------------------------------------------------------------
+* trtol back to its default, as in the start-up bench
+set xtrtol=7
 tran 20n 156u
 
 meas tran vdda_end find v(vdda) at=100u

@@ -9,6 +9,7 @@ kilnwatch range change under a slow threshold ramp, whole circuit
 * Default tolerance for this long transient, a third of the CPU time of
 * reltol=1e-4. Its figures are times, currents and peak voltages.
 .option reltol=1e-3
+.options klu
 
 .param vddd=1.2
 .param ramp=10u
@@ -34,6 +35,8 @@ Rth2  vth2_s vth2 10k
 .save v(ready) v(range0) v(range1) v(vbe1) v(vth1)
 
 .control
+* trtol back to its default, as in the start-up bench
+set xtrtol=7
 tran 50n 275u
 meas tran ready_s when v(ready)=0.6 rise=1
 .include range_changes.inc
