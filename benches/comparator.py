@@ -19,7 +19,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg1
 # Bench settings
 # ------------------------------------------------------------------------------
 VTH_V       = 0.6        # threshold pin, Q1's Vbe near the 30 C boundary
-SPAN_V      = 0.05       # sweep of vin either side of vth
+SPAN_V      = 0.02       # sweep of vin either side of vth, past the +-15 mV trim range
 STEP_V      = 25e-6      # a twelfth of the transition width
 WEIGHTS     = (16, 8, 4, 2, 1)
 CODE_SHIFT  = 16         # offset binary u = code + 16
@@ -74,8 +74,12 @@ def netlist_lines(title, header, netlist, vth):
         "btemp   tcel 0 v=temper",
         "",
         "* A start near pbias keeps most operating points off the transient",
-        "* fallback, which doubles the run time.",
-        ".nodeset v(pbias)={vdd-0.9}",
+        "* fallback, which doubles the run time. Every later operating point at",
+        "* the same temperature starts from the last one's pbias: at slow_cold,",
+        "* -40 C, a start at vdd-0.9 V fell back to the transient (29 s), while",
+        "* the last pbias converged by gmin stepping in 3 s.",
+        ".param pbias_guess={vdd-0.9}",
+        ".nodeset v(pbias)={pbias_guess}",
         "",
         "* The bias loop's nodes move slowly under Newton. With the default 100",
         "* and 50 iterations an operating point fell back to ngspice's transient",
@@ -133,6 +137,11 @@ def settle(temp, start_temp=None):
             "let last = length(v(out)) - 1"], "[$&last]"
 
 
+def remember_pbias(index=""):
+    """Keep pbias of the last analysis as the start of the next operating point."""
+    return [f"let guess = v(pbias){index}", "alterparam pbias_guess = $&guess"]
+
+
 def bias_check(label, temp, index=""):
     """Print the temperature asked, the one simulated, and the spare mirror unit's current
     over the last analysis or at one of its points."""
@@ -157,6 +166,7 @@ def search_lines(temp, label="sar", start_temp=None):
         f"  let outhigh = v(decision){index} lt 0.5 * v(vddd){index}",
         f"  echo \"{label} $weight $trial $&outhigh\"",
         *("  " + line for line in bias_check(f"{label}$weight", temp, index)),
+        *("  " + line for line in (remember_pbias(index) if start_temp in (None, temp) else [])),
         "  if outhigh eq 0",
         f"    let kept = $trial + {CODE_SHIFT}",
         "    set u = \"$&kept\"",

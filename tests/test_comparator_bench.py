@@ -254,6 +254,19 @@ def test_deck_checks_the_bias_after_every_analysis():
     assert "option temp" not in text
 
 
+def test_search_at_one_temperature_starts_each_point_from_the_last_pbias():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", -40)
+    loop = text.split("foreach")[1].split("\nend\n")[0]
+    assert "let guess = v(pbias)" in loop and "alterparam pbias_guess = $&guess" in loop
+    assert ".nodeset v(pbias)={pbias_guess}" in text
+    assert ".param pbias_guess={vdd-0.9}" in text
+
+
+def test_search_across_temperatures_keeps_the_first_guess():
+    assert "pbias_guess" not in "\n".join(comparator.search_lines(90, start_temp=-40))
+    assert "pbias_guess" in "\n".join(comparator.search_lines(90, start_temp=90))
+
+
 def test_settle_steps_the_temperature_from_the_corner():
     assert comparator.settle(-40, 27)[0][0] == "dc temp 27 -40 -9.571428"
     assert comparator.settle(125, 27)[0][0] == "dc temp 27 125 9.8"
