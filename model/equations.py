@@ -62,7 +62,7 @@ E_AIE = 1.056            # the card's eaie, which also maps pe
 R_tc1 = 0.0              # 1/K
 R_tc2 = 0.52e-6          # 1/K^2
 
-LN_8 = math.log(8)       # Qb : Qa emitter ratio of the loop
+LN_24 = math.log(24)     # density ratio of the loop: Qb 128 emitters at 1 unit, Qa 16 at 3
 LN_3 = math.log(3)       # current density ratio of Q2 and Q1
 
 
@@ -152,11 +152,11 @@ def R(T, R_nom):
 
 
 def dV_R(T, delta):
-    """Loop voltage across R: nf(T) VT ln 8, with the loop's own error
+    """Loop voltage across R: nf(T) VT ln 24, with the loop's own error
     delta = (d0, d1, d2), a quadratic in T - tnom from the bias block."""
     d0, d1, d2 = delta
     dT = T - T_nom
-    return n_f(T) * V_T(T) * LN_8 * (1 + d0 + d1 * dT + d2 * dT ** 2)
+    return n_f(T) * V_T(T) * LN_24 * (1 + d0 + d1 * dT + d2 * dT ** 2)
 
 
 def I_PTAT(T, R_nom, delta):

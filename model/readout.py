@@ -46,7 +46,7 @@ def parameters(points, corner):
     Q0's unit current I_nom, the effective R_nom that carries it, Q0's and the
     unit groups' size a (in Nx = 1 instances of the card), Q1's Vbe and the
     density ratio error rho of the rotated pair, all at 27 C. The loop voltage
-    across R, nf VT ln 8 (1 + delta), from the bias block at each temperature.
+    across R, nf VT ln 24 (1 + delta), from the bias block at each temperature.
     """
     T = eq.kelvin(NOM)
     off = points[NOM, "off"]
@@ -65,7 +65,7 @@ def parameters(points, corner):
         values = points[temp, "off"]
         T_point = eq.kelvin(temp)
         dT.append(T_point - eq.T_nom)
-        d.append((values["v(ib)"] - values["v(xbias.nqb)"]) / (eq.n_f(T_point) * eq.V_T(T_point) * eq.LN_8) - 1)
+        d.append((values["v(ib)"] - values["v(xbias.nqb)"]) / (eq.n_f(T_point) * eq.V_T(T_point) * eq.LN_24) - 1)
     delta = _quadratic_through(dT, d)
     R_nom = eq.dV_R(T, delta) / I_nom
 
