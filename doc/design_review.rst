@@ -242,3 +242,95 @@ what covers each are listed below.
        bench that holds it converges at slow_cold, -40 C.
      - function, core_match and startup on the extracted array
 
+
+4. Review of the corners, drawn core and model
+==============================================
+
+The landed design was run again from a clean clone, its extracted netlists
+were compared with the schematics device by device, and the plan's new
+section on work beyond the specification was reviewed by one reviewer who
+had no part in it and was given only the specification and that plan. The
+findings and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The extracted array holds each rotated group as one npn13G2 of
+       Nx = 8 (one mismatch draw of 10 %) where the layout draws eight
+       Nx = 1 instances. σ(ΔVbe) is 0.057 mV extracted against 0.0176 mV on
+       the schematic, and one phase 3.0 to 3.6 mV against 1.1 to 1.2 mV.
+     - a pessimistic figure; no design defect
+     - Recorded as a limitation of the extraction (failure note 1.6). The
+       schematic figure is reported beside the extracted one, and the
+       temperature error's pending reason names it. No device is re-sized.
+     - dvbe_sigma on the extracted array; core_match on the schematic
+       array, recorded in failure note 1.6
+   * - 20
+     - One phase of ΔVbe is about 12 °C of reading, and nothing told the
+       reader to average the phases or how long to wait after dem_step.
+     - blocks correct use
+     - The datasheet's read-out section gives the phase averaging, the
+       single-phase σ and the settling time. The settling time is a row.
+     - dem_settle (every corner, −40 and 125 °C)
+   * - 21
+     - temperature_error cannot close at the crossed corners (slow_cold
+       mean −3.19 °C), and a user who needs ±3 °C has no trimmed figure.
+     - leaves users without a usable accuracy
+     - out_of_reach in the specification's limits with three recorded
+       attempts. A one-point trim in the model at T0 = 50 °C with its own
+       coefficients.
+     - temperature_error (out of reach), temperature_error_trimmed
+   * - 22
+     - The bias current's σ of 2.6 to 2.8 % is the largest mismatch term of
+       the spread totals and of the temperature error.
+     - costs margin
+     - Qa:Qb of 16:128, Qa at three times Qb's current (ln 24 across R),
+       and an op-amp load of four times the area, from the measured split
+       (failure note 10.1).
+     - bias_current_sigma; vbe_spread_stretch
+   * - 23
+     - Drawing the bias leaf or the trim DAC brings back HBT self-heating
+       that stalled the dead-state operating point at slow_cold, −40 °C.
+     - blocks rows
+     - The blocks without HBTs are drawn first. The bias leaf and the DAC
+       are drawn only after bias_dc, opamp and comparator converge there
+       with self-heating on.
+     - not drawn yet; the drawn-block work carries it
+   * - 24
+     - The op-amp's offset comes mostly from its 4/8 µm NMOS load, so a
+       larger input pair alone does little, and the bias current's σ is
+       largest at −40 °C.
+     - blocks bias_current_sigma
+     - The load is 8/16 µm. The row is held at both temperature ends.
+     - bias_current_sigma at −40 and 125 °C
+   * - 25
+     - A trim from one read freezes that read's noise, about 1.5 °C (3σ) at
+       125 °C, which a noiseless model never shows.
+     - a wrong pass
+     - The trim averages 36 reads. The row adds the frozen noise (from
+       .noise) and a ±0.1 °C error of T0, both labelled estimates.
+     - temperature_error_trimmed
+   * - 26
+     - A ratio error of the rotated pair is a gain error that the trim
+       leaves whole at the hot end, so ±1.0 °C does not close.
+     - blocks the trimmed row
+     - ±1.5 °C binding and ±1.0 °C as stretch. The model bench prints the
+       ratio term from the extracted array and the schematic figure.
+     - temperature_error_trimmed and its stretch row; ratio_term_c
+   * - 27
+     - A larger ΔVbe across R raises the loop's feedback factor, so the
+       crossover moves up and the margin at slow_cold, 1.62 V falls. The
+       trimmed figure with compensation off needs its own coefficients.
+     - costs margin; a misleading figure
+     - The Miller capacitor is scaled by ln 24 / ln 8 and the nulling
+       resistor follows the moved pole (phase margin at least 58.7°). The
+       compensation-off trimmed figure uses coefficients fitted at typical
+       with the compensation off.
+     - opamp_phase_margin rows; temp_error_trimmed_off_c
