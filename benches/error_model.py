@@ -286,7 +286,7 @@ def main():
     # The sample's dVbe against the typical mean, as a gain error at 125 C
     # after trim. The extracted array is written with each rotated group as
     # one npn13G2 of one mismatch draw, so this term is pessimistic there;
-    # the schematic's sigma(dVbe) of 0.0176 mV gives the constant beside it,
+    # the schematic's sigma(dVbe) of 0.0196 mV gives the constant beside it,
     # at 3 sigma.
     print(f"ratio_term_c = {trimmed['ratio_term_c']:.4f}")
     print(f"ratio_term_schematic_c = {trimmed['ratio_term_schematic_c']:.4f}")

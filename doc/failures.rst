@@ -529,6 +529,46 @@ and range_hold had no value there and the run failed. The same run took 18
 minutes in the CI run of commit b1d9dd3, with fewer benches beside it. The
 circuit and deck are unchanged, and the time-out is now 40 minutes.
 
+8.2 CPU time of the whole-circuit transients
+--------------------------------------------
+
+The start-up testbench took 7 to 15 CPU minutes a run, about 160 of the
+340 core-minutes of CI. ngspice logged "Reducing trtol to 1 for xspice 'A'
+devices": with the controller in d_cosim it tightens the truncation error
+control of the whole circuit sevenfold, which gave about 100 time points a
+clock period. ``set xtrtol=7`` before the transient restores the default,
+and KLU replaces the sparse solver. A 40 us piece of the run took 83 s as it
+was, 54 s with xtrtol, 76 s with KLU and 46 s with both. The start-up run
+now ends at 165 us with the ADC sample at 150 us, 7 us after ready, and the
+supply current is averaged from 155 to 165 us. At typical, 27 C the run
+took 210 s against 549 s, with the same ready time and supply current and
+lv_max_v 0.5 mV lower. The calibration and threshold-ramp testbenches got
+the same two settings (184 s and 225 s a run, same figures).
+
+In the comparator's trim search the operating point after every ``reset``
+started from pbias at vdd - 0.9 V, and at slow_cold, -40 C, most of them
+went through failed gmin and source stepping to the transient fallback
+(29 s each). Starting from the pbias of the last operating point at the
+same temperature, the same point converged by gmin stepping in 3 s. The
+slow_cold runs took 111 s on average against about 155 s. A trip sweep of
++-20 mV in place of +-50 mV gave the same trip points and no visible saving.
+
+8.3 Comparator trip sweeps at slow_cold (open)
+----------------------------------------------
+
+In the CI run of commit 4381bd7 three comparator runs at slow_cold took
+1534, 861 and 289 s, against 80 s for most others, and cost about 44
+core-minutes between them. The search was fast in all three. The time went
+into the trip sweeps, whose points near the trip or at the opening of cal
+use up to the deck's 1000 Newton iterations before the transient fallback.
+A limit of 100 iterations for the trip sweeps brought the three runs to
+about a minute with the same trip points within 1 uV, but in a run of all 60
+(``signoff sim signoff/kilnwatch.toml comparator -j 7``) two slow_cold
+samples then ended with "Transient op failed, timestep too small", and a
+limit on the sweep iterations alone (itl2 = 100) failed one of five. The
+deck's limits were kept. A trip point taken from a slow transient ramp of
+vin, which needs no operating point with cal open, would be the next step.
+
 9. One-point trim
 =================
 

@@ -24,7 +24,7 @@ NOISE = {
     "fast_hot":  (71.7e-6, 65.8e-6),
 }
 
-SIGMA_DV_BE_SCHEMATIC = 0.0176e-3   # V, schematic core_match, 20 samples, typical
+SIGMA_DV_BE_SCHEMATIC = 0.0196e-3   # V, schematic core_match, 20 samples, typical, commit 4381bd7
 
 
 # ------------------------------------------------------------------------------

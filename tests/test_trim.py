@@ -174,7 +174,7 @@ def test_ratio_term_is_zero_at_nominal_and_follows_the_gain():
     assert high < -0.05 and low > 0.05
     assert double / high == pytest.approx(2, rel=0.02)
     assert low == pytest.approx(-high, rel=0.02)
-    # the schematic's 3 sigma of 0.0176 mV is a gain of 0.18 % at 27 C
+    # the schematic's 3 sigma of 0.0196 mV is a gain of 0.2 % at 27 C
     gain = 3 * trim.SIGMA_DV_BE_SCHEMATIC / data["dV_be_nom"]
     assert schematic == pytest.approx(abs(high) * gain / 2e-3, rel=0.02)
 

@@ -28,7 +28,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
   +-----------+---------+  pbias  +--------------+     |   +-+----+------+--------+-+
   | kw_bias             |-------->| kw_mirror    |     +---| kw_ctrl (d_cosim)      |
   | kw_opamp, Qa/Qb     |<-ia,ib--| hv PMOS units|         | SAR trim, range, DEM   |
-  | 8:64, R, start-up   |         +------+-------+         +--+--------+-------+----+
+  | 16:128, R, start-up |         +------+-------+         +--+--------+-------+----+
   +---------------------+                | 6 unit currents    | trim,cal | en    | ph
                                          v                 kw_level_up (x17)
   vbe  <- 2 pF <------------------+--------------+             |        |       |
@@ -47,7 +47,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | Block | File | Function |
 |---|---|---|
 | kw_opamp | spice/kw_opamp.spice | two-stage Miller amplifier of the PTAT loop, lv PMOS input pair in its own n-well |
-| kw_bias | spice/kw_bias.spice | self-biased PTAT generator, Qa:Qb = 8:64, rsil + rhigh resistor, start-up |
+| kw_bias | spice/kw_bias.spice | self-biased PTAT generator, Qa:Qb = 16:128 with Qa at three times Qb's current, rppd, rsil and rhigh resistor, start-up |
 | kw_mirror | spice/kw_mirror.spice | hv PMOS bank of 0.5 µA units on pbias |
 | kw_bjt_array | spice/kw_bjt_array.spice | Q0, groups G0 to G2, compensation units, dummies |
 | kw_comp_switch | spice/kw_comp_switch.spice | grounds the compensation units in steps of 4, 1 and 1 |
@@ -62,34 +62,35 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 75d68a4, copied unchanged.
+as run by `.ci/run` on a clean clone of commit 4381bd7, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
-simulated from their extracted layouts in every bench that holds them, so
-dvbe_sigma is a figure of the extracted array, and the other blocks from
-their schematics (signoff writes "on the schematic" for every row because at
-least one block of each bench is a schematic). The two model rows come from
-the error model, whose parameters are block simulations of the same corner
-and sample. The rows after the flow rows are the project's own.
+simulated from their extracted layouts in every bench that holds them, and
+the other blocks from their schematics (signoff writes "on the schematic"
+for every row because at least one block of each bench is a schematic). So
+dvbe_sigma, core_match and dem_settle are figures of the extracted array.
+The model rows come from the error model, whose parameters are block
+simulations of the same corner and sample. The rows after the flow rows are
+the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.08 | mV | typical temp=27 | 29.08 | 29.08 | met on the schematic |
 | dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.81 | uV/K | slow_cold temp=-40 | 95.793 | 95.81 | met on the schematic |
 | dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.517 | uV/K | slow_cold temp=125 | 98.501 | 98.517 | met on the schematic |
-| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.61361 |  | slow_cold temp=27 sample 2 | 0.53711 | 0.61361 | met on the schematic |
-| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.61361 |  | slow_cold temp=27 sample 2 | 0.53711 | 0.61361 | missed on the schematic (stretch) |
-| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.056888 | mV | typical temp=27, sigma of 20 samples | 0.056888 | 0.056888 | met on the schematic |
-| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.3118 | mV | slow_cold sample 10 | 0.0118 | 1.3118 | met on the schematic |
-| comparator offset before calibration, reported | no limit | 1.4537 | mV | typical sample 1 | 0.1112 | 5.6138 | measured on the schematic (stretch) |
+| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.49545 |  | slow_cold temp=27 sample 2 | 0.41719 | 0.49545 | met on the schematic |
+| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.49545 |  | slow_cold temp=27 sample 2 | 0.41719 | 0.49545 | met on the schematic (stretch) |
+| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.040892 | mV | typical temp=27, sigma of 20 samples | 0.040892 | 0.040892 | met on the schematic |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.1949 | mV | slow_cold sample 18 | 0.0616 | 1.1949 | met on the schematic |
+| comparator offset before calibration, reported | no limit | 1.5103 | mV | typical sample 1 | 0.5135 | 4.4432 | measured on the schematic (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
-| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.1047 | V | slow_cold temp=-40 | 0.84825 | 1.1047 | met on the schematic |
-| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8757 | uA | typical temp=27 | 9.8757 | 9.8757 | met on the schematic |
-| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 | 68.093 | 73.871 | met on the schematic |
-| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 68.093 | deg | slow_cold temp=125 vdd=1.62 | 68.093 | 73.871 | met on the schematic |
-| PTAT current within 1 % of final after the supply ramp | at most 100 | 12.526 | us | typical temp=125 | 11.518 | 12.526 | met on the schematic |
-| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 | 0.2383 | mV | fast_hot | 0.0364 | 0.2383 | met on the schematic |
-| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 | -4.4365 | C | slow_cold, 3sigma of 20 samples | -4.4365 | 3.8844 | missed on the schematic |
-| temperature error, stretch goal (model) | at least -1.5, at most 1.5 | -4.4365 | C | slow_cold, 3sigma of 20 samples | -4.4365 | 3.8844 | missed on the schematic (stretch) |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.1044 | V | slow_cold temp=-40 | 0.84787 | 1.1044 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8218 | uA | typical temp=27 | 9.8218 | 9.8218 | met on the schematic |
+| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 58.71 | deg | slow_cold temp=125 | 58.71 | 67.077 | met on the schematic |
+| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 58.71 | deg | slow_cold temp=125 vdd=1.62 | 58.71 | 67.077 | met on the schematic |
+| PTAT current within 1 % of final after the supply ramp | at most 100 | 13.428 | us | fast_hot temp=125 | 12.596 | 13.428 | met on the schematic |
+| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 | 0.2409 | mV | fast_hot | 0.0359 | 0.2409 | met on the schematic |
+| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 | -4.0119 | C | slow_cold, 3sigma of 20 samples | -4.0119 | 3.5988 | missed on the schematic |
+| temperature error, stretch goal (model) | at least -1.5, at most 1.5 | -4.0119 | C | slow_cold, 3sigma of 20 samples | -4.0119 | 3.5988 | missed on the schematic (stretch) |
 | self-checking bench around the comparator model, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 | 797.83 | ns | typical | 797.83 | 797.83 | met |
@@ -97,12 +98,16 @@ and sample. The rows after the flow rows are the project's own.
 | routing, antenna and placement violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
-| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1082 | mV | typical temp=27 | 0.1082 | 0.1082 | met on the schematic |
-| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9515 | mV | typical temp=27 | 0.9515 | 0.9515 | met on the schematic |
-| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.1618 | mV | typical sample 10 | 0.2923 | 1.1618 | met on the schematic |
-| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln8), every corner at its own supply | at least 0.96, at most 1.04 | 1.0226 |  | fast_hot temp=125 | 1.003 | 1.0226 | met on the schematic |
-| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln8), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0225 |  | fast_hot temp=125 vdd=1.62 | 1.0029 | 1.0225 | met on the schematic |
-| bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 4.2181 | us | slow_cold temp=-40 | 3.4746 | 4.2181 | met on the schematic |
+| time from a dem_step edge until vbe2 - vbe1 stays within 10 uV of its settled value, 2 pF on vbe, vbe1 and vbe2, worst edge of a rotation | at most 20 | 0.745 | us | slow_cold temp=-40 | 0.3959 | 0.745 | met on the schematic |
+| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0899 | mV | typical temp=27 | 0.0899 | 0.0899 | met on the schematic |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.987 | mV | typical temp=27 | 0.987 | 0.987 | met on the schematic |
+| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.3371 | mV | typical sample 19 | 0.1873 | 1.3371 | met on the schematic |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 1.1629 | C | fast_hot, 3sigma of 20 samples | 0.7256 | 1.1629 | met on the schematic |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 1.1629 | C | fast_hot, 3sigma of 20 samples | 0.7256 | 1.1629 | missed on the schematic (stretch) |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every corner at its own supply | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 | 0.99872 | 1.0093 | met on the schematic |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 vdd=1.62 | 0.99872 | 1.0093 | met on the schematic |
+| bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 5.4727 | us | typical temp=125 | 3.8016 | 5.4727 | met on the schematic |
+| PTAT branch current, sigma over mean of 20 mismatch samples, both temperature ends | at most 0.014 | 0.011254 |  | typical temp=-40, sigma/mean of 20 samples | 0.0093839 | 0.011254 | met on the schematic |
 
 The drawn blocks' own configurations passed whole in the same run
 (`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught;
@@ -112,14 +117,40 @@ of rsil alone (model_vbe_match, 14.2 mV) and a SAR that clears the wrong bit
 (logic_bench).
 
 Every transistor, logic and flow row is met at every corner it names.
-temperature_error is missed at both crossed corners, -4.44 C at slow_cold and
-+3.88 C at fast_hot, and stands in `signoff/pending` with that figure; the
-three changes tried are in failure note 7.4. dvbe_sigma is met with 5 %
-margin; it rose from 0.032 mV when the static start-up went into kw_bias, for
-a cause not yet found (failure note 1.6). The stretch rows
-vbe_spread_stretch and temperature_error_stretch are missed. Runs at corners
-outside the locked set (the crossings of the specification's ranges, and a
-slow supply sweep of kw_bias) are recorded in doc/crossings.rst.
+temperature_error is missed at both crossed corners and is held out of reach
+in the specification's limits, with the three attempts of failure note 7.4
+in `doc/attempts/`. It stands in `signoff/pending` with its best figure. The
+stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
+are missed, and vbe_spread_stretch is now met. Runs at corners outside the
+locked set are recorded in doc/crossings.rst.
+
+The read-out error from the same run is given below without and with the
+one-point trim at 50 °C (mean ± 3σ of 20 samples, model, °C). The trimmed
+figures include the noise frozen into the trim by 36 reads and a ±0.1 °C
+error of the trim temperature, both estimates. The last column uses
+coefficients fitted with the compensation off and is printed without a
+limit.
+
+| Corner | Untrimmed | Trimmed | Trimmed, compensation off |
+|---|---|---|---|
+| typical | −1.29 to +1.59 | +0.73 to +1.00 | +0.55 to +0.82 |
+| slow_cold | −4.01 to −2.45 | +0.79 to +1.06 | −0.69 to +1.74 |
+| fast_hot | +2.00 to +3.60 | +0.75 to +1.16 | +0.58 to +1.13 |
+
+The trim removes most of the resistor and HBT corner terms that the
+compensation was built to reduce. What the compensation still buys after a
+trim is a smaller spread at slow_cold (+1.74 °C worst without it against
++1.06 °C with it), while at typical and fast_hot the figure without it is
+0.03 to 0.2 °C smaller.
+
+dvbe_sigma is 0.041 mV on the extracted array in this run, against
+0.0196 mV on the schematic array (`signoff sim signoff/kilnwatch.toml
+core_match --corner typical --schematic --samples 20` on commit 4381bd7),
+because signoff's extraction writes each rotated group as one device with
+one mismatch draw (failure note 1.6). A single rotation phase of ΔVbe has a
+σ of 0.9 to 1.3 mV on the schematic array and 2.3 to 2.9 mV on the
+extracted one, so a reading averages the three phases (datasheet, section
+3.4).
 
 ## 3. Running it
 
@@ -153,7 +184,7 @@ listed below.
 | `make layout` | the drawn blocks' GDS in `build/gds` |
 | `make logic` | the controller's testbench and reset test |
 | `make flow`, `make flow-plot` | kw_ctrl routed in `build/flow`, and its picture |
-| `make coefficients` | the read-out coefficients in `model/coefficients.json`, from 20 typical samples |
+| `make coefficients` | the read-out coefficients, plain, trimmed and trimmed with the compensation off, in `model/coefficients*.json`, from 20 typical samples |
 | `make model-plots` | the temperature error and comparator offset curves of the datasheet |
 | `make error-attempts` | the temperature error of the design changes in failure note 7.4 |
 | `make noise` | noise estimates from `.noise` at the three corners |
@@ -162,15 +193,34 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` took 2937 s (49 minutes) of wall time on the 8-core machine
-for commit 75d68a4, almost all of it in `signoff run` of the front end. That
-is over the 45 minutes that CI aims at. The start-up testbench's 16 runs take
-7 to 15 CPU minutes each and start after the 60 comparator runs, because
-signoff starts runs in the order of the rows; the slow threshold ramp and
-the calibration check are project rows, so they start last and run alone
-for their final minutes. The run before it, of commit 2a00d7c, took 3396 s
-and failed because one start-up run passed the bench's time-out of 20
-minutes (failure note 8.1).
+`.ci/run` took 2145 s (36 minutes) of wall time and 16050 s (268
+core-minutes) of user time on the 8-core machine for commit 4381bd7, which
+is about 134 minutes on a machine of 2 cores. The user time is over the 200
+core-minutes that CI aims at. The table below gives each bench's share, read
+from the start and end times of its run folders in that run (one ngspice
+thread a run, so a run's wall time is close to its CPU time).
+
+| Bench | Runs | Core-minutes | Largest run, minutes |
+|---|---|---|---|
+| comparator | 60 | 103.1 | 25.6 |
+| startup | 16 | 52.9 | 3.6 |
+| vbe_spread | 6 | 39.6 | 6.8 |
+| comparator_hot_trip | 20 | 22.4 | 1.2 |
+| model | 63 | 19.1 | 0.5 |
+| opamp | 12 | 5.5 | 2.7 |
+| dem_settle | 6 | 4.1 | 0.8 |
+| core_match | 20 | 3.9 | 0.2 |
+| vth_ramp, calibration | 2 | 6.7 | 3.7 |
+| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 7.4 | 0.8 |
+| flow, logic, faults, drawn blocks, tests | | about 3 | |
+
+The whole-circuit transients (startup, calibration, vth_ramp) run with
+trtol at its default under d_cosim and with KLU, which cut the start-up
+testbench from 7 to 15 CPU minutes a run to about 3.3 (failure note 8.2).
+The comparator's trim search starts each operating point from the last
+pbias. Three comparator runs at slow_cold took 1534, 861 and 289 s in their
+trip sweeps, where Newton iterations near the trip point or where cal opens
+run to the deck's limit of 1000 (failure note 8.3).
 
 ## 4. Documents
 
@@ -180,5 +230,6 @@ minutes (failure note 8.1).
 | doc/compensation.rst | sizing of Q0's compensation units from the three-corner sweep |
 | doc/design_review.rst | the plan's review findings, fixes and the runs that cover them |
 | doc/failures.rst | every design failure met, with its cause and fix |
+| doc/attempts/ | the three recorded attempts on the temperature error at the crossed corners |
 | doc/layout.rst | the drawn BJT array and mirror bank |
 | doc/crossings.rst | runs at corners outside the locked set |
