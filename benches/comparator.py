@@ -179,20 +179,28 @@ def search_lines(temp, label="sar", start_temp=None):
     return lines
 
 
-def trip_lines(name, code, temp, vth, set_temp=False):
+def trip_lines(name, code, temp, vth, set_temp=False, from_cal_open=False):
     """One DC sweep of vin with cal low, written for the trip finder.
 
-    The analysis starts from the operating point with cal high, the one the
-    search found at every step, and its outer step opens cal (vcalopen from
-    0 to -vddd); the trip finder reads only that second pass.
+    By default the analysis starts from the operating point with cal high,
+    the one the search found at every step, and its outer step opens cal
+    (vcalopen from 0 to -vddd); the trip finder reads only that second pass.
+    With from_cal_open it is one pass that starts from an operating point
+    with cal open.
     """
     # One sweep from far below the trip keeps the operating point off the
-    # steep part of the transfer. An operating point with cal low, 50 mV
-    # below the threshold, was not found at -40 C in 1 of 60 runs.
+    # steep part of the transfer. Started from the corner's first guess of
+    # pbias, an operating point with cal low, 50 mV below the threshold, was
+    # not found at -40 C in 1 of 60 runs.
+    if from_cal_open:
+        drive, sweep = "alterparam cal = 0", f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}"
+    else:
+        drive = "alterparam cal = 1"
+        sweep = f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e} vcalopen 0 -$&vddd_level -$&vddd_level"
     return [
-        "alterparam cal = 1",
+        drive,
         *restart(code, temp if set_temp else None),
-        f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e} vcalopen 0 -$&vddd_level -$&vddd_level",
+        sweep,
         *bias_check(name, temp),
         "let difference = v(vin) - v(vth)",
         "let half = 0.5 * v(vdda)",
@@ -204,9 +212,13 @@ def deck(header, netlist, temp):
     lines = netlist_lines("kilnwatch comparator trim search", header, netlist, VTH_V)
     lines += ["", "* search with both inputs on vth"]
     lines += search_lines(temp)
+    # At one temperature the search's pbias starts each sweep from an
+    # operating point with cal open. Opening cal at the first point of a
+    # second pass instead took up to 25 minutes of Newton iterations at
+    # slow_cold (failure note 8.3).
     lines += ["", "* trip points with vin free"]
-    lines += trip_lines("before", "0", temp, VTH_V)
-    lines += trip_lines("after", "$final", temp, VTH_V)
+    lines += trip_lines("before", "0", temp, VTH_V, from_cal_open=True)
+    lines += trip_lines("after", "$final", temp, VTH_V, from_cal_open=True)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -215,8 +227,11 @@ def deck(header, netlist, temp):
 # Log
 # ------------------------------------------------------------------------------
 # Singular matrix and gmin warnings are no failure while the operating point
-# recovers, so only errors and aborted analyses are matched.
+# recovers, so only errors and aborted analyses are matched. The sparse
+# solver's missing pivot comes with a singular matrix in the same way, and is
+# dropped before the match.
 FAILURE    = re.compile(r"^.*(\berror\b|not found|timestep too small|op failed|aborted).*$", re.M | re.I)
+PIVOT      = re.compile(r"^Warning: spfactor\.c, \d+, Pivot for step = \d+ not found$", re.M)
 FALLBACK   = re.compile(r"^Note: Transient op started", re.M)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BIAS_LINE  = re.compile(rf"^bias (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$", re.M)
@@ -224,7 +239,7 @@ TEMP_MATCH = 0.01        # C, largest gap between the temperature asked and the 
 
 
 def check_log(log):
-    failure = FAILURE.search(log)
+    failure = FAILURE.search(PIVOT.sub("", log))
     if failure:
         raise BenchError(f"ngspice: {failure.group(0).strip()}")
 
@@ -310,12 +325,13 @@ def search_labels(label="sar"):
 # ------------------------------------------------------------------------------
 # Trip point
 # ------------------------------------------------------------------------------
-def read_sweep(path):
+def read_sweep(path, passes=2):
     """The pass with cal open of a wrdata file: V(vin) - V(vth), V(out), half of vdda.
 
-    The file holds two passes of the same vin sweep, the first with cal
-    driven and the second with cal open (the last column); the second must
-    be exactly the second half of the rows.
+    With two passes the file holds the same vin sweep twice, the first with
+    cal driven and the second with cal open (the last column), and the
+    second must be exactly the second half of the rows. With one pass every
+    row must have cal open.
     """
     difference, out, half, cal = [], [], [], []
     try:
@@ -335,10 +351,14 @@ def read_sweep(path):
             cal.append(float(fields[7]))
         except ValueError:
             raise BenchError(f"{path} line {number} is not numeric") from None
-    first = len(cal) // 2
+    if passes not in (1, 2):
+        raise BenchError(f"a sweep of {passes} passes")
+    first = len(cal) // 2 if passes == 2 else 0
     open_rows = [index for index, level in enumerate(cal) if abs(level) <= CAL_OPEN_V]
-    if len(cal) % 2 or open_rows != list(range(first, len(cal))):
+    if passes == 2 and (len(cal) % 2 or open_rows != list(range(first, len(cal)))):
         raise BenchError(f"{path}: the rows with cal open are not the second of two equal passes")
+    if passes == 1 and open_rows != list(range(len(cal))):
+        raise BenchError(f"{path}: {len(cal) - len(open_rows)} rows of the one pass have cal driven")
     if len(open_rows) < 3:
         raise BenchError(f"{path} holds {len(open_rows)} points with cal open")
     return difference[first:], out[first:], half[first]
@@ -359,8 +379,8 @@ def find_trip(difference, out, threshold):
     return x0 + (threshold - y0) * (x1 - x0) / (y1 - y0)
 
 
-def trip_point(folder, name):
-    return find_trip(*read_sweep(Path(folder) / f"sweep_{name}.txt"))
+def trip_point(folder, name, passes=2):
+    return find_trip(*read_sweep(Path(folder) / f"sweep_{name}.txt", passes))
 
 
 # ------------------------------------------------------------------------------
@@ -400,7 +420,7 @@ def main():
 
     check_bias(parse_bias(log), search_labels() + ["before", "after"])
     final = searched_code(log)
-    trips = {name: trip_point(folder, name) for name in ("before", "after")}
+    trips = {name: trip_point(folder, name, passes=1) for name in ("before", "after")}
 
     print(f"trim code {final}, trip {trips['before'] * 1e3:+.3f} mV at code 0, {trips['after'] * 1e3:+.3f} mV after, "
           f"{fallbacks(log)} operating points by transient fallback")

@@ -553,21 +553,38 @@ same temperature, the same point converged by gmin stepping in 3 s. The
 slow_cold runs took 111 s on average against about 155 s. A trip sweep of
 +-20 mV in place of +-50 mV gave the same trip points and no visible saving.
 
-8.3 Comparator trip sweeps at slow_cold (open)
-----------------------------------------------
+8.3 Comparator trip sweeps at slow_cold
+---------------------------------------
 
 In the CI run of commit 4381bd7 three comparator runs at slow_cold took
 1534, 861 and 289 s, against 80 s for most others, and cost about 44
-core-minutes between them. The search was fast in all three. The time went
-into the trip sweeps, whose points near the trip or at the opening of cal
-use up to the deck's 1000 Newton iterations before the transient fallback.
+core-minutes between them. In the CI run of the next commit, d71f1e3, with
+other work on the machine, the first of them passed signoff's 30-minute
+time-out, so comparator_offset had no value there and CI failed. The search
+was fast in all three. The time went into the trip sweeps, which started
+from the operating point with cal closed and opened cal at the first point
+of a second pass, 20 mV below the threshold. Points there and near the trip
+used up to the deck's 1000 Newton iterations before the transient fallback.
+
 A limit of 100 iterations for the trip sweeps brought the three runs to
-about a minute with the same trip points within 1 uV, but in a run of all 60
-(``signoff sim signoff/kilnwatch.toml comparator -j 7``) two slow_cold
-samples then ended with "Transient op failed, timestep too small", and a
-limit on the sweep iterations alone (itl2 = 100) failed one of five. The
-deck's limits were kept. A trip point taken from a slow transient ramp of
-vin, which needs no operating point with cal open, would be the next step.
+about a minute, but in a run of all 60 (``signoff sim
+signoff/kilnwatch.toml comparator -j 7``) two slow_cold samples then ended
+with "Transient op failed, timestep too small", and a limit on the sweep
+iterations alone (itl2 = 100) failed one of five. That limit was not kept.
+
+The two passes were there because an operating point with cal open, 50 mV
+below the threshold, was once not found at -40 C from the first guess of
+pbias. Started from the search's pbias it converges, so each trip sweep of
+the comparator bench is now one pass from an operating point with cal open.
+In a run of all 60 the slowest samples took 82 and 69 s, the runs took
+about 60 core-minutes against 103, and every trip point was within 0.4 uV of
+the two-pass sweep's. One slow_cold sample printed "Pivot for step = 2234
+not found" while gmin stepping recovered a singular matrix between two
+internal nodes of kw_bias's resistor, which the bench's log check read as a
+failure. The log check now drops that warning as it already ignored the
+singular matrix warning itself, and with it all 60 runs of that sim give a
+value. The hot-trip testbench, whose sweeps run at another temperature than
+its search, keeps the two passes.
 
 9. One-point trim
 =================

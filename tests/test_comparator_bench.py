@@ -88,6 +88,37 @@ def test_sweep_without_one_pass_of_cal_open_at_the_end_fails(tmp_path, levels):
         comparator.read_sweep(path)
 
 
+def test_one_pass_with_cal_open_is_read_whole(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(ROWS, [0.0]))
+    difference, out, half = comparator.read_sweep(path, passes=1)
+    assert difference == [-0.01, 0.0, 0.01] and out == [0.0, 0.9, 1.8] and half == 0.9
+    assert comparator.find_trip(difference, out, half) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels", [(1.2,), (0.5,), (1.2, 0.0)])
+def test_one_pass_with_cal_driven_rows_fails(tmp_path, levels):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(ROWS, levels))
+    with pytest.raises(comparator.BenchError):
+        comparator.read_sweep(path, passes=1)
+
+
+def test_sweep_of_three_passes_is_refused(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(ROWS, [0.0]))
+    with pytest.raises(comparator.BenchError):
+        comparator.read_sweep(path, passes=3)
+
+
+def test_deck_sweeps_from_cal_open_and_hot_trip_from_cal_closed():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", -40)
+    sweeps = text.split("* trip points with vin free")[1]
+    assert sweeps.count("alterparam cal = 0") == 2 and "vcalopen" not in sweeps
+    across = "\n".join(comparator.trip_lines("x", "0", 90, 0.6, set_temp=True))
+    assert "alterparam cal = 1" in across and "vcalopen 0 -$&vddd_level" in across
+
+
 def test_sweep_with_an_odd_row_count_fails(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(sweep_text(ROWS, [1.2, 0.0]) + sweep_text(ROWS[:1], [0.0]))
@@ -290,6 +321,19 @@ def test_an_operating_point_is_read_without_an_index():
 def test_error_in_log_fails():
     with pytest.raises(comparator.BenchError):
         comparator.check_log("Circuit: bench\nError: unknown subckt: xbuf decision out_low vddd 0 sg13g2_buf_1\n")
+
+
+def test_missing_pivot_of_a_recovered_singular_matrix_passes():
+    comparator.check_log("Warning: singular matrix:  check nodes a and b\n"
+                         "Warning: spfactor.c, 230, Pivot for step = 2234 not found\n"
+                         "Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("line", ["Unable to find definition of model x: not found",
+                                  "Warning: spfactor.c, 230, Pivot for step = 2234 not found; op failed"])
+def test_other_not_found_lines_still_fail(line):
+    with pytest.raises(comparator.BenchError):
+        comparator.check_log(line + "\n")
 
 
 def test_recovered_operating_point_passes():
