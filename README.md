@@ -62,7 +62,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 4381bd7, copied unchanged.
+as run by `.ci/run` on a clean clone of commit 50567c7, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
 simulated from their extracted layouts in every bench that holds them, and
 the other blocks from their schematics (signoff writes "on the schematic"
@@ -193,34 +193,35 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` took 2145 s (36 minutes) of wall time and 16050 s (268
-core-minutes) of user time on the 8-core machine for commit 4381bd7, which
-is about 134 minutes on a machine of 2 cores. The user time is over the 200
-core-minutes that CI aims at. The table below gives each bench's share, read
-from the start and end times of its run folders in that run (one ngspice
-thread a run, so a run's wall time is close to its CPU time).
+`.ci/run` took 1590 s (27 minutes) of wall time and 11739 s (196
+core-minutes) of user time on the 8-core machine for commit 50567c7, which
+is about 98 minutes on a machine of 2 cores. The table below gives each
+bench's share, read from the start and end times of its run folders in that
+run (one ngspice thread a run, so a run's wall time is close to its CPU
+time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| comparator | 60 | 103.1 | 25.6 |
-| startup | 16 | 52.9 | 3.6 |
-| vbe_spread | 6 | 39.6 | 6.8 |
-| comparator_hot_trip | 20 | 22.4 | 1.2 |
-| model | 63 | 19.1 | 0.5 |
-| opamp | 12 | 5.5 | 2.7 |
-| dem_settle | 6 | 4.1 | 0.8 |
-| core_match | 20 | 3.9 | 0.2 |
-| vth_ramp, calibration | 2 | 6.7 | 3.7 |
-| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 7.4 | 0.8 |
+| comparator | 60 | 46.0 | 2.6 |
+| vbe_spread | 6 | 43.2 | 7.6 |
+| startup | 16 | 41.7 | 2.9 |
+| comparator_hot_trip | 20 | 19.7 | 1.2 |
+| model | 63 | 16.5 | 0.4 |
+| opamp | 12 | 5.0 | 2.5 |
+| core_match | 20 | 4.8 | 0.3 |
+| dem_settle | 6 | 3.7 | 0.7 |
+| vth_ramp, calibration | 2 | 6.2 | 3.5 |
+| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 6.2 | 0.6 |
 | flow, logic, faults, drawn blocks, tests | | about 3 | |
 
 The whole-circuit transients (startup, calibration, vth_ramp) run with
 trtol at its default under d_cosim and with KLU, which cut the start-up
-testbench from 7 to 15 CPU minutes a run to about 3.3 (failure note 8.2).
-The comparator's trim search starts each operating point from the last
-pbias. Three comparator runs at slow_cold took 1534, 861 and 289 s in their
-trip sweeps, where Newton iterations near the trip point or where cal opens
-run to the deck's limit of 1000 (failure note 8.3).
+testbench from 7 to 15 CPU minutes a run to under 3 (failure note 8.2). The
+comparator's trim search starts each operating point from the last pbias,
+and its trip sweeps run in one pass from an operating point with cal open
+(failure note 8.3). Before that, the CI run of commit 4381bd7 took 268
+core-minutes, and in the run of d71f1e3 one comparator run passed the
+30-minute time-out.
 
 ## 4. Documents
 
