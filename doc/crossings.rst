@@ -33,6 +33,29 @@ The bias_dc ratio is dVbe across R over nf·VT·ln 8 from a plain operating
 point started dead (row window 0.96 to 1.04); its figure at 1.62 V is the same
 to 0.0002 at each corner. The phase margins in the table are at 1.62 V.
 
+After the bias generator was re-sized to a 16:128 pair with Qa at three
+times Qb's current, the same four benches were run again at the crossing
+corners (the same command with ``-j 1``, on commit 1c01af2). The results
+are given below. The bias_dc ratio is now taken against nf·VT·ln 24.
+
+============  ======  ==========  ==========  ===========  ==========
+Corner        T (C)   bias_dc     restart     start-up     phase
+                      ratio       (us)        (us)         margin (deg)
+============  ======  ==========  ==========  ===========  ==========
+weak_start    -40     0.9975      4.26        12.88        73.2
+weak_start    125     no value    4.62        13.33        63.9
+fast_same     -40     1.0005      4.99        12.64        58.5
+fast_same     125     1.0113      5.29        12.84        54.8
+fast_hot_low  -40     0.9993      4.29        12.97        65.2
+fast_hot_low  125     1.0017      4.59        13.37        60.6
+============  ======  ==========  ==========  ===========  ==========
+
+At weak_start, 125 C, the plain operating point from the dead state gave no
+figure, at its own supply and at 1.62 V: the transient fallback stopped with
+a timestep too small after singular matrices at internal nodes of Qa and Qb
+(failure note 10.3). The case is listed in ``signoff/pending``. Every other
+value meets its row. The slow supply sweep was not run again.
+
 The slow supply sweep (``benches/bias_vdd_sweep.sp``, a bench of
 ``characterization/crossings.toml`` only) takes vdda from 0 to 1.98 V in
 20 ms, holds it 2 ms and brings it back to 0 V in 20 ms. The command was::

@@ -704,6 +704,21 @@ starts pbias one unit's Vsg below vdda and leaves the start-up to bias_dc.
 Any run that still falls back to a transient prints no current, so the row
 has no value.
 
+10.3 Dead-state operating point at the weak_start crossing, 125 C (open)
+-------------------------------------------------------------------------
+
+The bias_dc testbench was run again at the crossing corners after the
+re-sizing (``signoff sim characterization/crossings.toml bias_dc --corner
+weak_start,fast_same,fast_hot_low -j 1``). Ten of twelve runs met the row
+(0.9975 to 1.0113). At weak_start, 125 C, at its own supply and at 1.62 V,
+the plain operating point from the dead state met singular matrices at the
+internal collector and base nodes of Qa and Qb instances, gmin and source
+stepping failed, and ngspice's transient fallback stopped with a timestep
+too small, so no figure was given. It is the same kind of failure as note
+10.2, among the 144 parallel instances of the 16:128 pair, where the 8:64
+pair gave 1.0127. The locked corners are not affected, and
+the case is listed in ``signoff/pending`` until it is mended.
+
 11. Settling after a rotation step
 ==================================
 

@@ -122,7 +122,9 @@ in the specification's limits, with the three attempts of failure note 7.4
 in `doc/attempts/`. It stands in `signoff/pending` with its best figure. The
 stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
 are missed, and vbe_spread_stretch is now met. Runs at corners outside the
-locked set are recorded in doc/crossings.rst.
+locked set are recorded in doc/crossings.rst. Since the bias re-sizing,
+bias_dc gives no figure at the weak_start crossing at 125 C (failure note
+10.3), which is listed in `signoff/pending`.
 
 The read-out error from the same run is given below without and with the
 one-point trim at 50 °C (mean ± 3σ of 20 samples, model, °C). The trimmed
