@@ -197,7 +197,11 @@ listed below.
 
 `.ci/run` took 1590 s (27 minutes) of wall time and 11739 s (196
 core-minutes) of user time on the 8-core machine for commit 50567c7, which
-is about 98 minutes on a machine of 2 cores. The table below gives each
+is about 98 minutes on a machine of 2 cores. A run of commit 1c01af2, with
+other simulations on the machine beside it, took 12530 s (209
+core-minutes), so the margin under the 200 core-minutes that CI aims at is
+small, and vbe_spread and startup are the next benches to shorten. The
+table below gives each
 bench's share, read from the start and end times of its run folders in that
 run (one ngspice thread a run, so a run's wall time is close to its CPU
 time).
