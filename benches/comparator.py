@@ -33,6 +33,7 @@ UNIT_HIGH   = 1.6
 UNIT_SPREAD = 0.02       # largest change of the unit between analyses at one temperature
 TEMP_STEP   = 10         # C, largest temperature step of a continuation
 CAL_OPEN_V  = 0.01       # V, largest cal drive in the pass that the trip finder reads
+TRIP_PASSES = 1          # trip sweeps of this bench, written and read
 
 
 class BenchError(Exception):
@@ -179,20 +180,19 @@ def search_lines(temp, label="sar", start_temp=None):
     return lines
 
 
-def trip_lines(name, code, temp, vth, set_temp=False, from_cal_open=False):
+def trip_lines(name, code, temp, vth, set_temp=False, passes=2):
     """One DC sweep of vin with cal low, written for the trip finder.
 
     By default the analysis starts from the operating point with cal high,
     the one the search found at every step, and its outer step opens cal
     (vcalopen from 0 to -vddd); the trip finder reads only that second pass.
-    With from_cal_open it is one pass that starts from an operating point
-    with cal open.
+    With one pass it starts from an operating point with cal open.
     """
     # One sweep from far below the trip keeps the operating point off the
     # steep part of the transfer. Started from the corner's first guess of
     # pbias, an operating point with cal low, 50 mV below the threshold, was
     # not found at -40 C in 1 of 60 runs.
-    if from_cal_open:
+    if passes == 1:
         drive, sweep = "alterparam cal = 0", f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}"
     else:
         drive = "alterparam cal = 1"
@@ -217,8 +217,8 @@ def deck(header, netlist, temp):
     # second pass instead took up to 25 minutes of Newton iterations at
     # slow_cold (failure note 8.3).
     lines += ["", "* trip points with vin free"]
-    lines += trip_lines("before", "0", temp, VTH_V, from_cal_open=True)
-    lines += trip_lines("after", "$final", temp, VTH_V, from_cal_open=True)
+    lines += trip_lines("before", "0", temp, VTH_V, passes=TRIP_PASSES)
+    lines += trip_lines("after", "$final", temp, VTH_V, passes=TRIP_PASSES)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -420,7 +420,7 @@ def main():
 
     check_bias(parse_bias(log), search_labels() + ["before", "after"])
     final = searched_code(log)
-    trips = {name: trip_point(folder, name, passes=1) for name in ("before", "after")}
+    trips = {name: trip_point(folder, name, passes=TRIP_PASSES) for name in ("before", "after")}
 
     print(f"trim code {final}, trip {trips['before'] * 1e3:+.3f} mV at code 0, {trips['after'] * 1e3:+.3f} mV after, "
           f"{fallbacks(log)} operating points by transient fallback")
