@@ -43,8 +43,10 @@ btemp  tcel 0 v=temper
 * channels near 1e-20 S, and gmin and source stepping meet a singular matrix.
 * A 1 TOhm shunt on every node and more Newton iterations let them through.
 * The shunt alone can start a dead loop, so the pull sweep below, not this
-* .op, is what shows that no zero-current solution exists.
-.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12
+* .op, is what shows that no zero-current solution exists. With the 144
+* parallel Qa and Qb instances, gmin steps of 3 met a singular matrix at
+* weak_start, 125 C; steps of 10 pass there and at every other corner.
+.option itl1=1000 itl2=1000 gminfactor=10 rshunt=1e12
 
 .control
 save all
