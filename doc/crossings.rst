@@ -43,7 +43,7 @@ Corner        T (C)   bias_dc     restart     start-up     phase
                       ratio       (us)        (us)         margin (deg)
 ============  ======  ==========  ==========  ===========  ==========
 weak_start    -40     0.9975      4.26        12.88        73.2
-weak_start    125     no value    4.62        13.33        63.9
+weak_start    125     1.0070      4.62        13.33        63.9
 fast_same     -40     1.0005      4.99        12.64        58.5
 fast_same     125     1.0113      5.29        12.84        54.8
 fast_hot_low  -40     0.9993      4.29        12.97        65.2
@@ -51,10 +51,16 @@ fast_hot_low  125     1.0017      4.59        13.37        60.6
 ============  ======  ==========  ==========  ===========  ==========
 
 At weak_start, 125 C, the plain operating point from the dead state gave no
-figure, at its own supply and at 1.62 V: the transient fallback stopped with
-a timestep too small after singular matrices at internal nodes of Qa and Qb
-(failure note 10.3). The case is listed in ``signoff/pending``. Every other
-value meets its row. The slow supply sweep was not run again.
+figure on 1c01af2, at its own supply and at 1.62 V: the transient fallback
+stopped with a timestep too small after singular matrices at internal nodes
+of Qa and Qb (failure note 10.3). With gmin steps of 10 in place of 3, the
+bias_dc testbench was run again on commit 0af0017, at the locked corners
+(``signoff sim signoff/kilnwatch.toml bias_dc -j 2``, 12 runs, 0.9987 to
+1.0093, the same figures as before) and at the crossings (the command above
+with ``bias_dc`` and ``-j 2``, 12 runs, 0.9975 to 1.0113). weak_start, 125 C
+now gives 1.0070 at its own supply and at 1.62 V; the other crossing figures
+are those of the table. Every value meets its row. The slow supply sweep was
+not run again.
 
 The slow supply sweep (``benches/bias_vdd_sweep.sp``, a bench of
 ``characterization/crossings.toml`` only) takes vdda from 0 to 1.98 V in

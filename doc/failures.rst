@@ -704,8 +704,8 @@ starts pbias one unit's Vsg below vdda and leaves the start-up to bias_dc.
 Any run that still falls back to a transient prints no current, so the row
 has no value.
 
-10.3 Dead-state operating point at the weak_start crossing, 125 C (open)
--------------------------------------------------------------------------
+10.3 Dead-state operating point at the weak_start crossing, 125 C
+------------------------------------------------------------------
 
 The bias_dc testbench was run again at the crossing corners after the
 re-sizing (``signoff sim characterization/crossings.toml bias_dc --corner
@@ -716,8 +716,18 @@ internal collector and base nodes of Qa and Qb instances, gmin and source
 stepping failed, and ngspice's transient fallback stopped with a timestep
 too small, so no figure was given. It is the same kind of failure as note
 10.2, among the 144 parallel instances of the 16:128 pair, where the 8:64
-pair gave 1.0127. The locked corners are not affected, and
-the case is listed in ``signoff/pending`` until it is mended.
+pair gave 1.0127.
+
+Cause: the gmin steps of 3 that the testbench set for the op-amp's dead
+inner nodes at -40 C were too fine for the many parallel HBTs, whose
+conductances at zero current leave the matrix near singular at each step.
+KLU solved the case in one pass but then failed fast_same, -40 C, at 1.98 V
+(singular matrix at a load transistor's internal node), so it was not kept.
+
+Fix: gmin steps of 10 (``gminfactor=10``) in ``benches/bias_dc.sp``, the
+circuit unchanged. On commit 0af0017 all 12 locked runs give the figures of
+before (0.9987 to 1.0093) and all 12 crossing runs meet the row (0.9975 to
+1.0113; weak_start, 125 C gives 1.0070 at both supplies).
 
 11. Settling after a rotation step
 ==================================
