@@ -49,9 +49,13 @@ Bwrong  wrong  0 v = (v(ready) > 0.5*{vddd} && abs(v(code) - v(expect)) > 0.5) ?
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
 * device is present. The controller's events are breakpoints anyway, so the
-* default is restored, which saves about 40 % of the CPU time.
+* default is restored, which saves about 40 % of the CPU time. The largest
+* step is 50 ns, not the print step of 20 ns, which saves a fifth of the CPU
+* time with the same ready time, current and dip. At 100 ns, the transient
+* stopped with a timestep too small as the ADC's switch opened at typical,
+* -40 and -5 C (failure note 8.4).
 set xtrtol=7
-tran 20n 165u
+tran 20n 165u 0 50n
 meas tran ready_s   when v(good)=0.5 rise=1
 meas tran wrong_s   integ v(wrong) from=0 to=165u
 meas tran idd_a     avg i(Vdda) from=155u to=165u
