@@ -586,6 +586,44 @@ singular matrix warning itself, and with it all 60 runs of that sim give a
 value. The hot-trip testbench, whose sweeps run at another temperature than
 its search, keeps the two passes.
 
+8.4 Largest time step of the start-up transient
+-----------------------------------------------
+
+The start-up transient's largest step was its print step of 20 ns, as
+ngspice takes the smaller of the print step and a fiftieth of the run. With
+a largest step of 100 ns, the slow_cold run at 110 C took 138 s of CPU
+against 196 s, with 6,400 accepted steps in place of 12,100 and the same
+ready time, supply current and ADC dip (lv_max 0.7 mV higher). But at
+typical, -40 and -5 C, the transient stopped with "Timestep too small" at
+151.2 us, as the ADC's sample switch opened, in an npn13G2 of the array, so
+startup, lv_stress and range_hold had no value there. With 50 ns, all 16
+runs of the bench (``signoff sim signoff/kilnwatch.toml startup -j 4`` on
+commit 1b2389f) give a value and meet their rows, with the same
+ready time (143 us) and lv_max 1.104 V; typical, -40 C took 152 s of CPU
+against 189 s, and slow_cold, 110 C 159 s against 196 s. The deck uses
+50 ns.
+
+Three other ways to cut CI's CPU time were tried and not kept:
+
+- The Vbe spread testbench as two operating points per HBT corner set (units
+  off, then on through ``alter``) in place of its transient: the operating
+  point of the 20 replicas from the dead state failed gmin and source
+  stepping and the transient fallback, and with 1000 iterations, gmin steps
+  of 10 and a 1 TOhm shunt it had not finished after 15 minutes, against
+  3 minutes for one corner set's transient. A third of that transient's
+  time is ngspice's subcircuit and parameter expansion (45 s after each
+  ``reset``), which the deck needs for each HBT corner set.
+- The comparator's trip sweep in steps of 50 or 12.5 uV in place of 25 uV: at
+  slow_cold, sample 1, the run took 95 s with either against 71 s, with
+  about three times the Newton iterations. The search's five operating
+  points take 28 s of the 71; KLU made them fail.
+- The hot-trip testbench's sweeps as one pass from an operating point with
+  cal open, its pbias from a temperature sweep to the trip temperature: at
+  typical the two samples tried took 57 and 50 s against 58 and 54 s, with
+  the same residuals to 0.1 uV, since the searches' temperature sweeps take
+  most of the run. A slow_cold sample then ended on the loop off its PTAT
+  current in the next search, which started from the carried-over pbias.
+
 9. One-point trim
 =================
 

@@ -17,11 +17,12 @@ T_0_ERROR = 0.1                     # C, how well the test floor must know T_0
 READS = 36                          # reads averaged at T_0, whole rotations
 
 # Noise of one read, (dVbe, Vbe) in V rms: estimates from .noise, datasheet
-# section 4.4, each at its corner's own temperature and used at T_0.
+# section 4.4 (make noise on commit 1b2389f, the 16:128 bias pair), each at
+# its corner's own temperature and used at T_0.
 NOISE = {
-    "typical":   (58.8e-6, 54.4e-6),
-    "slow_cold": (51.5e-6, 44.6e-6),
-    "fast_hot":  (71.7e-6, 65.8e-6),
+    "typical":   (58.8e-6, 51.1e-6),
+    "slow_cold": (51.4e-6, 42.0e-6),
+    "fast_hot":  (71.7e-6, 62.5e-6),
 }
 
 SIGMA_DV_BE_SCHEMATIC = 0.0196e-3   # V, schematic core_match, 20 samples, typical, commit 4381bd7
