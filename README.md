@@ -62,7 +62,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 50567c7, copied unchanged.
+as run by `.ci/run` on a clean clone of commit fde5b20, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
 simulated from their extracted layouts in every bench that holds them, and
 the other blocks from their schematics (signoff writes "on the schematic"
@@ -102,8 +102,8 @@ the project's own.
 | offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0899 | mV | typical temp=27 | 0.0899 | 0.0899 | met on the schematic |
 | offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.987 | mV | typical temp=27 | 0.987 | 0.987 | met on the schematic |
 | comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.3371 | mV | typical sample 19 | 0.1873 | 1.3371 | met on the schematic |
-| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 1.1629 | C | fast_hot, 3sigma of 20 samples | 0.7256 | 1.1629 | met on the schematic |
-| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 1.1629 | C | fast_hot, 3sigma of 20 samples | 0.7256 | 1.1629 | missed on the schematic (stretch) |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | met on the schematic |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | missed on the schematic (stretch) |
 | bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every corner at its own supply | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 | 0.99872 | 1.0093 | met on the schematic |
 | bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 vdd=1.62 | 0.99872 | 1.0093 | met on the schematic |
 | bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 5.4727 | us | typical temp=125 | 3.8016 | 5.4727 | met on the schematic |
@@ -122,11 +122,12 @@ in the specification's limits, with the three attempts of failure note 7.4
 in `doc/attempts/`. It stands in `signoff/pending` with its best figure. The
 stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
 are missed, and vbe_spread_stretch is now met. Runs at corners outside the
-locked set are recorded in doc/crossings.rst. Since the bias re-sizing,
-bias_dc gives no figure at the weak_start crossing at 125 C (failure note
-10.3), which is listed in `signoff/pending`.
+locked set are recorded in doc/crossings.rst. bias_dc at the weak_start crossing, 125 C, which
+gave no figure after the bias re-sizing, gives 1.0070 with the testbench's
+gmin steps of 10 (failure note 10.3).
 
-The read-out error from the same run is given below without and with the
+The read-out error from the same run (`python3 -m model.summary` on its
+model runs) is given below without and with the
 one-point trim at 50 °C (mean ± 3σ of 20 samples, model, °C). The trimmed
 figures include the noise frozen into the trim by 36 reads and a ±0.1 °C
 error of the trim temperature, both estimates. The last column uses
@@ -136,7 +137,7 @@ limit.
 | Corner | Untrimmed | Trimmed | Trimmed, compensation off |
 |---|---|---|---|
 | typical | −1.29 to +1.59 | +0.73 to +1.00 | +0.55 to +0.82 |
-| slow_cold | −4.01 to −2.45 | +0.79 to +1.06 | −0.69 to +1.74 |
+| slow_cold | −4.01 to −2.45 | +0.78 to +1.06 | −0.69 to +1.74 |
 | fast_hot | +2.00 to +3.60 | +0.75 to +1.16 | +0.58 to +1.13 |
 
 The trim removes most of the resistor and HBT corner terms that the
@@ -195,29 +196,31 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` took 1590 s (27 minutes) of wall time and 11739 s (196
-core-minutes) of user time on the 8-core machine for commit 50567c7, which
-is about 98 minutes on a machine of 2 cores. A run of commit 1c01af2, with
-other simulations on the machine beside it, took 12530 s (209
-core-minutes), so the margin under the 200 core-minutes that CI aims at is
-small, and vbe_spread and startup are the next benches to shorten. The
-table below gives each
-bench's share, read from the start and end times of its run folders in that
-run (one ngspice thread a run, so a run's wall time is close to its CPU
-time).
+`.ci/run` on a clean clone of commit fde5b20 took 2002 s (33 minutes) of
+wall time and 14577 s (243 core-minutes) of user time on the 8-core
+machine, which is over the 200 core-minutes that CI aims at. The same
+benches took 11739 s (196 core-minutes) for commit 50567c7 in an earlier
+session. Every bench took about a quarter to two fifths more CPU time in
+this run, the benches that did not change too (model 23.4 against 16.5
+core-minutes, vth_ramp 4.9 against 3.5), so the machine ran slower than in
+that session; the start-up testbench's new 50 ns step, measured on this
+machine against the 20 ns step, saves a fifth of its runs' CPU time
+(failure note 8.4). The table below gives each bench's share in the run of
+fde5b20, read from the start and end times of its run folders (one ngspice
+thread a run, so a run's wall time is close to its CPU time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| comparator | 60 | 46.0 | 2.6 |
-| vbe_spread | 6 | 43.2 | 7.6 |
-| startup | 16 | 41.7 | 2.9 |
-| comparator_hot_trip | 20 | 19.7 | 1.2 |
-| model | 63 | 16.5 | 0.4 |
-| opamp | 12 | 5.0 | 2.5 |
-| core_match | 20 | 4.8 | 0.3 |
-| dem_settle | 6 | 3.7 | 0.7 |
-| vth_ramp, calibration | 2 | 6.2 | 3.5 |
-| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 6.2 | 0.6 |
+| comparator | 60 | 57.7 | 3.1 |
+| vbe_spread | 6 | 50.0 | 8.7 |
+| startup | 16 | 48.3 | 3.6 |
+| comparator_hot_trip | 20 | 25.8 | 1.7 |
+| model | 63 | 23.4 | 0.6 |
+| opamp | 12 | 6.1 | 2.9 |
+| core_match | 20 | 5.5 | 0.3 |
+| dem_settle | 6 | 4.9 | 0.9 |
+| vth_ramp, calibration | 2 | 8.4 | 4.9 |
+| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 8.7 | 0.7 |
 | flow, logic, faults, drawn blocks, tests | | about 3 | |
 
 The whole-circuit transients (startup, calibration, vth_ramp) run with
