@@ -111,10 +111,9 @@ def test_compensation_off_reads_the_vbe_with_no_units():
 # Frozen noise, T_0 error and their sum
 # ------------------------------------------------------------------------------
 def test_frozen_noise_is_three_sigma_over_root_n():
-    sigma_dV, sigma_V = trim.NOISE["typical"]
     n_dV, n_V = trim.frozen_noise("typical", 36)
-    assert n_dV == pytest.approx(3 * sigma_dV / 6)
-    assert n_V == pytest.approx(3 * sigma_V / 6)
+    assert n_dV == pytest.approx(3 * 58.8e-6 / 6)
+    assert n_V == pytest.approx(3 * 51.1e-6 / 6)
 
 
 def test_noise_term_shrinks_as_one_over_root_n():

@@ -122,9 +122,9 @@ in the specification's limits, with the three attempts of failure note 7.4
 in `doc/attempts/`. It stands in `signoff/pending` with its best figure. The
 stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
 are missed, and vbe_spread_stretch is now met. Runs at corners outside the
-locked set are recorded in doc/crossings.rst. bias_dc at the weak_start crossing, 125 C, which
-gave no figure after the bias re-sizing, gives 1.0070 with the testbench's
-gmin steps of 10 (failure note 10.3).
+locked set are recorded in doc/crossings.rst. bias_dc at the weak_start
+crossing, 125 C, which gave no figure after the bias re-sizing, gives 1.0070
+with the testbench's gmin steps of 10 (failure note 10.3).
 
 The read-out error from the same run (`python3 -m model.summary` on its
 model runs) is given below without and with the
