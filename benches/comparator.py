@@ -30,10 +30,9 @@ SOURCE_OHM  = 1000       # driver resistance of every bench pin
 UNIT_A      = 0.5e-6
 UNIT_LOW    = 0.6
 UNIT_HIGH   = 1.6
-UNIT_SPREAD = 0.02       # largest change of the unit between analyses at one temperature
+UNIT_SPREAD = 1e-4       # largest change of the unit between analyses at one temperature, all on one pbias
 TEMP_STEP   = 10         # C, largest temperature step of a continuation
-CAL_OPEN_V  = 0.01       # V, largest cal drive in the pass that the trip finder reads
-TRIP_PASSES = 1          # trip sweeps of this bench, written and read
+CAL_OPEN_V  = 0.01       # V, largest cal drive in a sweep that the trip finder reads
 
 
 class BenchError(Exception):
@@ -69,18 +68,23 @@ def netlist_lines(title, header, netlist, vth):
         f"rvin   vin_drive vin {SOURCE_OHM}",
         "",
         "* bias from the generator and its mirror; one spare unit is read",
+        "* The generator runs in the first analysis at each temperature (hold = 0).",
+        "* pbias drives only gates, so every later analysis at that temperature",
+        "* holds pbias at the generator's value (hold = 1), to 0.1 nV in two",
+        "* parameters of six digits: the same currents, without the loop's slow",
+        "* Newton iterations, which took most of the run time (failure note 8.5).",
+        ".param hold=0 pbias_high=0 pbias_low=0",
+        ".if (hold == 0)",
         "xbias   ia ib pbias vdda 0 kw_bias",
+        "* A start near pbias keeps most of the generator's operating points off",
+        "* the transient fallback, which doubles their run time.",
+        ".nodeset v(pbias)={vdd-0.9}",
+        ".else",
+        "vhold   pbias 0 {pbias_high*1e-4 + pbias_low*1e-10}",
+        ".endif",
         "xmirror pbias ia ib unit 0 0 0 0 0 itail 0 vdda kw_mirror",
         "vunit   unit 0 0",
         "btemp   tcel 0 v=temper",
-        "",
-        "* A start near pbias keeps most operating points off the transient",
-        "* fallback, which doubles the run time. Every later operating point at",
-        "* the same temperature starts from the last one's pbias: at slow_cold,",
-        "* -40 C, a start at vdd-0.9 V fell back to the transient (29 s), while",
-        "* the last pbias converged by gmin stepping in 3 s.",
-        ".param pbias_guess={vdd-0.9}",
-        ".nodeset v(pbias)={pbias_guess}",
         "",
         "* The bias loop's nodes move slowly under Newton. With the default 100",
         "* and 50 iterations an operating point fell back to ngspice's transient",
@@ -96,10 +100,7 @@ def netlist_lines(title, header, netlist, vth):
                   f"xup{bit} t{bit}_in t{bit} t{bit}_n vddd vdda 0 kw_level_up"]
     lines += [
         "vcal cal_drive 0 {vddd*cal}",
-        "* in series with vcal; the trip sweep steps it from 0 to -vddd to open cal",
-        "vcalopen cal_drive_in cal_drive 0",
-        ".csparam vddd_level = {vddd}",
-        f"rcal cal_drive_in cal_in {SOURCE_OHM}",
+        f"rcal cal_drive cal_in {SOURCE_OHM}",
         "xupcal cal_in cal cal_n vddd vdda 0 kw_level_up",
         "",
         "* comparator, loaded as in the controller",
@@ -109,7 +110,7 @@ def netlist_lines(title, header, netlist, vth):
         "cflop  decision 0 2f",
         "",
         ".control",
-        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(tcel) v(cal_drive_in) i(vunit)",
+        "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(pbias) v(tcel) v(cal_drive) i(vunit)",
     ]
     return lines
 
@@ -138,11 +139,6 @@ def settle(temp, start_temp=None):
             "let last = length(v(out)) - 1"], "[$&last]"
 
 
-def remember_pbias(index=""):
-    """Keep pbias of the last analysis as the start of the next operating point."""
-    return [f"let guess = v(pbias){index}", "alterparam pbias_guess = $&guess"]
-
-
 def bias_check(label, temp, index=""):
     """Print the temperature asked, the one simulated, and the spare mirror unit's current
     over the last analysis or at one of its points."""
@@ -153,21 +149,40 @@ def bias_check(label, temp, index=""):
     return lines + [f"echo \"bias {label} {temp:g} $&tempnow $&unitlow $&unithigh\""]
 
 
-def search_lines(temp, label="sar", start_temp=None):
-    """The controller's search with both inputs on vth: set each bit, clear it again while the decision is high."""
+def generator_lines(label, temp, start_temp=None):
+    """The generator's operating point at temp, code 0 and cal closed, whose pbias
+    every later analysis holds until the next call.
+
+    pbias is split at 0.1 mV into two parameters, as ngspice prints six digits.
+    """
     analysis, index = settle(temp, start_temp)
-    lines = [
+    return [
+        "alterparam hold = 0",
+        "alterparam cal = 1",
+        *restart(0),
+        *analysis,
+        *bias_check(label, temp, index),
+        f"let pbiashigh = floor(v(pbias){index} * 1e4)",
+        f"let pbiaslow = (v(pbias){index} * 1e4 - pbiashigh) * 1e6",
+        "alterparam pbias_high = $&pbiashigh",
+        "alterparam pbias_low = $&pbiaslow",
+        "alterparam hold = 1",
+    ]
+
+
+def search_lines(temp, label="sar", set_temp=False):
+    """The controller's search with both inputs on vth: set each bit, clear it again while the decision is high."""
+    return [
         "alterparam cal = 1",
         "set u = 0",
         f"foreach weight {' '.join(str(weight) for weight in WEIGHTS)}",
         f"  let trialcode = $u + $weight - {CODE_SHIFT}",
         "  set trial = \"$&trialcode\"",
-        *("  " + line for line in restart("$trial")),
-        *("  " + line for line in analysis),
-        f"  let outhigh = v(decision){index} lt 0.5 * v(vddd){index}",
+        *("  " + line for line in restart("$trial", temp if set_temp else None)),
+        "  op",
+        "  let outhigh = v(decision) lt 0.5 * v(vddd)",
         f"  echo \"{label} $weight $trial $&outhigh\"",
-        *("  " + line for line in bias_check(f"{label}$weight", temp, index)),
-        *("  " + line for line in (remember_pbias(index) if start_temp in (None, temp) else [])),
+        *("  " + line for line in bias_check(f"{label}$weight", temp)),
         "  if outhigh eq 0",
         f"    let kept = $trial + {CODE_SHIFT}",
         "    set u = \"$&kept\"",
@@ -177,48 +192,34 @@ def search_lines(temp, label="sar", start_temp=None):
         "set final = \"$&finalcode\"",
         f"echo \"{label}final $final\"",
     ]
-    return lines
 
 
-def trip_lines(name, code, temp, vth, set_temp=False, passes=2):
-    """One DC sweep of vin with cal low, written for the trip finder.
+def trip_lines(name, code, temp, vth, set_temp=False):
+    """One DC sweep of vin with cal open, written for the trip finder.
 
-    By default the analysis starts from the operating point with cal high,
-    the one the search found at every step, and its outer step opens cal
-    (vcalopen from 0 to -vddd); the trip finder reads only that second pass.
-    With one pass it starts from an operating point with cal open.
+    It starts from an operating point far below the trip, which keeps it off
+    the steep part of the transfer.
     """
-    # One sweep from far below the trip keeps the operating point off the
-    # steep part of the transfer. Started from the corner's first guess of
-    # pbias, an operating point with cal low, 50 mV below the threshold, was
-    # not found at -40 C in 1 of 60 runs.
-    if passes == 1:
-        drive, sweep = "alterparam cal = 0", f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}"
-    else:
-        drive = "alterparam cal = 1"
-        sweep = f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e} vcalopen 0 -$&vddd_level -$&vddd_level"
     return [
-        drive,
+        "alterparam cal = 0",
         *restart(code, temp if set_temp else None),
-        sweep,
+        f"dc vvin {vth - SPAN_V:.6f} {vth + SPAN_V:.6f} {STEP_V:.3e}",
         *bias_check(name, temp),
         "let difference = v(vin) - v(vth)",
         "let half = 0.5 * v(vdda)",
-        f"wrdata sweep_{name}.txt difference v(out) half v(cal_drive_in)",
+        f"wrdata sweep_{name}.txt difference v(out) half v(cal_drive)",
     ]
 
 
 def deck(header, netlist, temp):
     lines = netlist_lines("kilnwatch comparator trim search", header, netlist, VTH_V)
+    lines += ["", "* the generator's bias, held from here on"]
+    lines += generator_lines("generator", temp)
     lines += ["", "* search with both inputs on vth"]
     lines += search_lines(temp)
-    # At one temperature the search's pbias starts each sweep from an
-    # operating point with cal open. Opening cal at the first point of a
-    # second pass instead took up to 25 minutes of Newton iterations at
-    # slow_cold (failure note 8.3).
     lines += ["", "* trip points with vin free"]
-    lines += trip_lines("before", "0", temp, VTH_V, passes=TRIP_PASSES)
-    lines += trip_lines("after", "$final", temp, VTH_V, passes=TRIP_PASSES)
+    lines += trip_lines("before", "0", temp, VTH_V)
+    lines += trip_lines("after", "$final", temp, VTH_V)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -325,13 +326,10 @@ def search_labels(label="sar"):
 # ------------------------------------------------------------------------------
 # Trip point
 # ------------------------------------------------------------------------------
-def read_sweep(path, passes=2):
-    """The pass with cal open of a wrdata file: V(vin) - V(vth), V(out), half of vdda.
+def read_sweep(path):
+    """A wrdata file of one sweep with cal open: V(vin) - V(vth), V(out), half of vdda.
 
-    With two passes the file holds the same vin sweep twice, the first with
-    cal driven and the second with cal open (the last column), and the
-    second must be exactly the second half of the rows. With one pass every
-    row must have cal open.
+    Every row must have cal open (its last column).
     """
     difference, out, half, cal = [], [], [], []
     try:
@@ -351,17 +349,12 @@ def read_sweep(path, passes=2):
             cal.append(float(fields[7]))
         except ValueError:
             raise BenchError(f"{path} line {number} is not numeric") from None
-    if passes not in (1, 2):
-        raise BenchError(f"a sweep of {passes} passes")
-    first = len(cal) // 2 if passes == 2 else 0
-    open_rows = [index for index, level in enumerate(cal) if abs(level) <= CAL_OPEN_V]
-    if passes == 2 and (len(cal) % 2 or open_rows != list(range(first, len(cal)))):
-        raise BenchError(f"{path}: the rows with cal open are not the second of two equal passes")
-    if passes == 1 and open_rows != list(range(len(cal))):
-        raise BenchError(f"{path}: {len(cal) - len(open_rows)} rows of the one pass have cal driven")
-    if len(open_rows) < 3:
-        raise BenchError(f"{path} holds {len(open_rows)} points with cal open")
-    return difference[first:], out[first:], half[first]
+    driven = [level for level in cal if abs(level) > CAL_OPEN_V]
+    if driven:
+        raise BenchError(f"{path}: {len(driven)} rows of the sweep have cal driven")
+    if len(cal) < 3:
+        raise BenchError(f"{path} holds {len(cal)} points with cal open")
+    return difference, out, half[0]
 
 
 def find_trip(difference, out, threshold):
@@ -379,8 +372,8 @@ def find_trip(difference, out, threshold):
     return x0 + (threshold - y0) * (x1 - x0) / (y1 - y0)
 
 
-def trip_point(folder, name, passes=2):
-    return find_trip(*read_sweep(Path(folder) / f"sweep_{name}.txt", passes))
+def trip_point(folder, name):
+    return find_trip(*read_sweep(Path(folder) / f"sweep_{name}.txt"))
 
 
 # ------------------------------------------------------------------------------
@@ -418,9 +411,9 @@ def main():
     temp = corner_temp()
     log = simulate(folder, "comparator", deck(header, netlist, temp))
 
-    check_bias(parse_bias(log), search_labels() + ["before", "after"])
+    check_bias(parse_bias(log), ["generator"] + search_labels() + ["before", "after"])
     final = searched_code(log)
-    trips = {name: trip_point(folder, name, passes=TRIP_PASSES) for name in ("before", "after")}
+    trips = {name: trip_point(folder, name) for name in ("before", "after")}
 
     print(f"trim code {final}, trip {trips['before'] * 1e3:+.3f} mV at code 0, {trips['after'] * 1e3:+.3f} mV after, "
           f"{fallbacks(log)} operating points by transient fallback")

@@ -30,14 +30,16 @@ PTAT_TOLERANCE = 0.1
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-# The search reaches its temperature by a DC sweep of the temperature from
-# the corner's. It took a third less time than a plain operating point after
-# each reset, which fell back to a transient one at -40 C.
+# The generator reaches each temperature by a DC sweep of the temperature
+# from the corner's; a plain operating point at -40 C fell back to a
+# transient one. The search and the trip sweep hold its pbias.
 def deck(header, netlist, start_temp):
     lines = comparator.netlist_lines("kilnwatch comparator hot trip", header, netlist, comparator.VTH_V)
     for name, calibrated, tripped, vth in DIRECTIONS:
         lines += ["", f"* {name}: search at {calibrated} C, trip at {tripped} C", f"alterparam vth = {vth}"]
-        lines += comparator.search_lines(calibrated, label=f"{name}_sar", start_temp=start_temp)
+        lines += comparator.generator_lines(f"{name}_generator_cal", calibrated, start_temp)
+        lines += comparator.search_lines(calibrated, label=f"{name}_sar", set_temp=True)
+        lines += comparator.generator_lines(f"{name}_generator_trip", tripped, start_temp)
         lines += comparator.trip_lines(name, "$final", tripped, vth, set_temp=True)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -46,7 +48,7 @@ def deck(header, netlist, start_temp):
 def bias_labels():
     labels = []
     for name, *_ in DIRECTIONS:
-        labels += comparator.search_labels(f"{name}_sar") + [name]
+        labels += [f"{name}_generator_cal", *comparator.search_labels(f"{name}_sar"), f"{name}_generator_trip", name]
     return labels
 
 

@@ -624,6 +624,42 @@ Three other ways to cut CI's CPU time were tried and not kept:
   most of the run. A slow_cold sample then ended on the loop off its PTAT
   current in the next search, which started from the carried-over pbias.
 
+8.5 The bias loop solved again in every comparator analysis
+----------------------------------------------------------
+
+In the CI run of fde5b20 the comparator and hot-trip testbenches took 58 and
+26 of the run's 243 core-minutes. A copy of slow_cold sample 3 of the
+comparator run (184 s there) took 158 s of CPU alone, with ``rusage`` after
+each analysis: each of the search's five operating points started kw_bias's
+loop of 144 HBTs again from its nodeset on pbias and needed dynamic gmin
+stepping (20 s for the five), the trip sweep at code 0 took 18 s, and the
+trip sweep at the searched code 118 s, 98 s of it in matrix factoring: a
+pivot not found between two internal nodes of the loop's resistor made
+ngspice reorder the matrix, and its fill-in grew from 1,594 to 67,261
+non-zeros. Without the loop, an operating point of the comparator took
+0.4 to 0.8 s.
+
+pbias drives only gates, so the generator's operating point does not depend
+on the comparator's, the level shifters' or the code. Both testbenches now
+solve the generator once at each temperature (an operating point, or the
+temperature sweep from the corner's in the hot-trip testbench), and every
+later analysis at that temperature replaces kw_bias by a source that holds
+pbias at its value, to 0.1 nV (``.if`` on a parameter, then ``reset``). The
+mirror, level shifters, comparator and DAC are simulated as before, and the
+check on the mirror unit now asks every analysis at one temperature to
+repeat the generator's current to 1e-4. The hot-trip testbench's trip
+sweeps are one pass from an operating point with cal open, as the
+comparator's already were.
+
+Run with ``signoff sim signoff/kilnwatch.toml comparator comparator_hot_trip
+-j 4`` on the changed testbenches: the 60 comparator runs took 13.6
+core-minutes against 57.7 in the CI run of fde5b20, and the 20 hot-trip runs
+9.8 against 25.8. Every trim code is the same, every offset before and after
+calibration is within 0.4 uV of that run's, and every hot-trip residual
+within 0.1 uV. Two of the 60 comparator runs fell back to ngspice's
+transient operating point once, each in the generator's operating point,
+against ten fallbacks in eight runs before.
+
 9. One-point trim
 =================
 

@@ -56,7 +56,7 @@ def test_chattering_output_fails():
 # Sweep files
 # ------------------------------------------------------------------------------
 def sweep_text(rows, cal_levels):
-    """wrdata rows (vin, difference, vin, out, vin, half, vin, cal) for two passes."""
+    """wrdata rows (vin, difference, vin, out, vin, half, vin, cal), the rows once for each cal level."""
     lines = []
     for level in cal_levels:
         for difference, out in rows:
@@ -67,63 +67,35 @@ def sweep_text(rows, cal_levels):
 ROWS = [(-0.01, 0.0), (0.0, 0.9), (0.01, 1.8)]
 
 
-def test_sweep_file_gives_the_pass_with_cal_open(tmp_path):
-    path = tmp_path / "sweep.txt"
-    # the first pass, cal driven, holds the output high everywhere
-    path.write_text(sweep_text([(d, 1.8) for d, _ in ROWS], [1.2]) + sweep_text(ROWS, [0.0]))
-    difference, out, half = comparator.read_sweep(path)
-    assert difference == [-0.01, 0.0, 0.01]
-    assert out == [0.0, 0.9, 1.8]
-    assert half == 0.9
-
-
-@pytest.mark.parametrize("levels", [(0.0, 1.2),          # passes in the wrong order
-                                    (1.2, 0.5),          # cal never open
-                                    (1.2, 1.2),
-                                    (0.0, 0.0)])         # cal never driven: not two passes
-def test_sweep_without_one_pass_of_cal_open_at_the_end_fails(tmp_path, levels):
-    path = tmp_path / "sweep.txt"
-    path.write_text(sweep_text(ROWS, levels))
-    with pytest.raises(comparator.BenchError):
-        comparator.read_sweep(path)
-
-
-def test_one_pass_with_cal_open_is_read_whole(tmp_path):
+def test_sweep_with_cal_open_is_read_whole(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(sweep_text(ROWS, [0.0]))
-    difference, out, half = comparator.read_sweep(path, passes=1)
+    difference, out, half = comparator.read_sweep(path)
     assert difference == [-0.01, 0.0, 0.01] and out == [0.0, 0.9, 1.8] and half == 0.9
     assert comparator.find_trip(difference, out, half) == pytest.approx(0.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("levels", [(1.2,), (0.5,), (1.2, 0.0)])
-def test_one_pass_with_cal_driven_rows_fails(tmp_path, levels):
+@pytest.mark.parametrize("levels", [(1.2,), (0.5,), (1.2, 0.0), (0.0, 1.2)])
+def test_sweep_with_cal_driven_rows_fails(tmp_path, levels):
     path = tmp_path / "sweep.txt"
     path.write_text(sweep_text(ROWS, levels))
     with pytest.raises(comparator.BenchError):
-        comparator.read_sweep(path, passes=1)
+        comparator.read_sweep(path)
 
 
-def test_sweep_of_three_passes_is_refused(tmp_path):
+def test_sweep_of_two_rows_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text(sweep_text(ROWS, [0.0]))
-    with pytest.raises(comparator.BenchError):
-        comparator.read_sweep(path, passes=3)
-
-
-def test_deck_sweeps_from_cal_open_and_hot_trip_from_cal_closed():
-    text = comparator.deck("/run/header.spice", "/run/cells.spice", -40)
-    sweeps = text.split("* trip points with vin free")[1]
-    assert sweeps.count("alterparam cal = 0") == 2 and "vcalopen" not in sweeps
-    across = "\n".join(comparator.trip_lines("x", "0", 90, 0.6, set_temp=True))
-    assert "alterparam cal = 1" in across and "vcalopen 0 -$&vddd_level" in across
-
-
-def test_sweep_with_an_odd_row_count_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(sweep_text(ROWS, [1.2, 0.0]) + sweep_text(ROWS[:1], [0.0]))
+    path.write_text(sweep_text(ROWS[:2], [0.0]))
     with pytest.raises(comparator.BenchError):
         comparator.read_sweep(path)
+
+
+def test_every_trip_sweep_starts_with_cal_open():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", -40)
+    sweeps = text.split("* trip points with vin free")[1]
+    assert sweeps.count("alterparam cal = 0") == 2
+    across = "\n".join(comparator.trip_lines("x", "0", 90, 0.6, set_temp=True))
+    assert "alterparam cal = 0" in across and "alterparam cal = 1" not in across
 
 
 def test_missing_sweep_fails(tmp_path):
@@ -195,12 +167,12 @@ def test_missing_or_garbled_search_fails(log):
 # ------------------------------------------------------------------------------
 # Bias current
 # ------------------------------------------------------------------------------
-LIVE = "bias sar16 27 27.0 5.0087E-07 5.0087E-07\nbias before 27 27.0 5.0080E-07 5.0090E-07\nbias after -40 -40.0 3.8998E-07 3.9002E-07\n"
+LIVE = "bias sar16 27 27.0 5.0087E-07 5.0087E-07\nbias before 27 27.0 5.0087E-07 5.0088E-07\nbias after -40 -40.0 3.9000E-07 3.9001E-07\n"
 
 
 def test_live_loop_passes_and_gives_the_unit_at_each_temperature():
     units = comparator.check_bias(comparator.parse_bias(LIVE), ["sar16", "before", "after"])
-    assert units[27.0] == pytest.approx(5.0086e-7, rel=1e-4)
+    assert units[27.0] == pytest.approx(5.0087e-7, rel=1e-4)
     assert units[-40.0] == pytest.approx(3.9e-7, rel=1e-4)
 
 
@@ -213,20 +185,22 @@ def test_expected_unit_is_ptat():
                                   "bias after 27 27.0 4.7E-07 3.39E-06",     # loop off its point during a sweep
                                   "bias after 27 27.0 1.2E-06 1.2E-06"])     # twice the PTAT current
 def test_dead_or_wrong_loop_fails(line):
-    log = LIVE.replace("bias after -40 -40.0 3.8998E-07 3.9002E-07", line)
+    log = LIVE.replace("bias after -40 -40.0 3.9000E-07 3.9001E-07", line)
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
 
 
-def test_unit_that_moves_between_analyses_fails():
-    log = LIVE.replace("bias before 27 27.0 5.0080E-07 5.0090E-07", "bias before 27 27.0 5.2000E-07 5.2000E-07")
+@pytest.mark.parametrize("line", ["bias before 27 27.0 5.2000E-07 5.2000E-07",    # 4 % off the held pbias
+                                  "bias before 27 27.0 5.0087E-07 5.0137E-07"])   # 0.1 % within the sweep
+def test_unit_that_moves_between_analyses_fails(line):
+    log = LIVE.replace("bias before 27 27.0 5.0087E-07 5.0088E-07", line)
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
 
 
 @pytest.mark.parametrize("log", [LIVE.replace("bias before", "bias after"),      # printed twice
                                  LIVE.replace("bias sar16 27 27.0 5.0087E-07 5.0087E-07\n", ""),
-                                 LIVE.replace("5.0080E-07 5.0090E-07", " ")])     # garbled, then missing
+                                 LIVE.replace("5.0087E-07 5.0088E-07", " ")])     # garbled, then missing
 def test_missing_or_garbled_bias_fails(log):
     with pytest.raises(comparator.BenchError):
         comparator.check_bias(comparator.parse_bias(log), ["sar16", "before", "after"])
@@ -280,22 +254,30 @@ def test_deck_includes_cells_and_parent():
 def test_deck_checks_the_bias_after_every_analysis():
     text = comparator.deck("/run/header.spice", "/run/cells.spice", 27)
     analyses = len(re.findall(r"(?m)^\s*(op|dc)\b", text))
-    assert analyses == 3
+    assert analyses == 4
     assert text.count("echo \"bias ") == analyses
     assert "option temp" not in text
 
 
-def test_search_at_one_temperature_starts_each_point_from_the_last_pbias():
+def test_generator_runs_first_and_every_later_analysis_holds_its_pbias():
     text = comparator.deck("/run/header.spice", "/run/cells.spice", -40)
-    loop = text.split("foreach")[1].split("\nend\n")[0]
-    assert "let guess = v(pbias)" in loop and "alterparam pbias_guess = $&guess" in loop
-    assert ".nodeset v(pbias)={pbias_guess}" in text
-    assert ".param pbias_guess={vdd-0.9}" in text
+    netlist, control = text.split(".control")
+    live = netlist.split(".if (hold == 0)")[1].split(".else")[0]
+    held = netlist.split(".else")[1].split(".endif")[0]
+    assert "kw_bias" in live and ".nodeset v(pbias)" in live and "kw_bias" not in held
+    assert held.split() == ["vhold", "pbias", "0", "{pbias_high*1e-4", "+", "pbias_low*1e-10}"]
+    first_analysis = re.search(r"(?m)^\s*(op|dc)\b", control).start()
+    assert control.index("alterparam hold = 0") < first_analysis < control.index("alterparam hold = 1")
+    assert control.count("alterparam hold = 0") == 1
+    assert "$&pbiashigh" in control and "$&pbiaslow" in control
 
 
-def test_search_across_temperatures_keeps_the_first_guess():
-    assert "pbias_guess" not in "\n".join(comparator.search_lines(90, start_temp=-40))
-    assert "pbias_guess" in "\n".join(comparator.search_lines(90, start_temp=90))
+@pytest.mark.parametrize("pbias", [0.619275123456, 1.0999999999, 0.60000000004, 0.9876543210987])
+def test_held_pbias_keeps_a_tenth_of_a_nanovolt_through_six_printed_digits(pbias):
+    high = math.floor(pbias * 1e4)
+    low = (pbias * 1e4 - high) * 1e6
+    held = float(f"{high:.6g}") * 1e-4 + float(f"{low:.6g}") * 1e-10
+    assert abs(held - pbias) <= 1e-10
 
 
 def test_settle_steps_the_temperature_from_the_corner():

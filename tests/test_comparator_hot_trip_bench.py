@@ -71,6 +71,16 @@ def test_each_direction_searches_cold_or_hot_and_trips_at_the_other_end():
 
 def test_deck_checks_the_bias_after_every_analysis():
     text = hot_trip.deck("/run/header.spice", "/run/cells.spice", 27)
-    assert len(re.findall(r"(?m)^\s*(op|dc)\b", text)) == text.count('echo "bias ') == 4
-    assert set(hot_trip.bias_labels()) == {f"{name}_sar{weight}" for name in ("cold_to_hot", "hot_to_cold")
-                                           for weight in (16, 8, 4, 2, 1)} | {"cold_to_hot", "hot_to_cold"}
+    assert len(re.findall(r"(?m)^\s*(op|dc)\b", text)) == text.count('echo "bias ') == 8
+    names = ("cold_to_hot", "hot_to_cold")
+    assert set(hot_trip.bias_labels()) == ({f"{name}_sar{weight}" for name in names for weight in (16, 8, 4, 2, 1)}
+                                           | {f"{name}_generator_{end}" for name in names for end in ("cal", "trip")}
+                                           | set(names))
+
+
+def test_generator_reaches_both_temperatures_of_a_direction_from_the_corner():
+    text = hot_trip.deck("/run/header.spice", "/run/cells.spice", 27)
+    cold, hot = text.split("* hot_to_cold")
+    assert cold.index("dc temp 27 -40 ") < cold.index("foreach") < cold.index("dc temp 27 90 ") < cold.index("dc vvin")
+    assert hot.index("dc temp 27 125 ") < hot.index("foreach") < hot.index("dc temp 27 30 ") < hot.index("dc vvin")
+    assert text.count("alterparam hold = 0") == text.count("alterparam hold = 1") == 4
