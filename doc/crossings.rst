@@ -123,24 +123,26 @@ the value that the hot range (four units) would give at 125 C.
 =============
 
 The comparator testbench (trim search and trip sweeps of one kw_range with
-its bias generator and level shifters) was run once, outside CI, at the three
-crossing corners with three mismatch samples each, after the static start-up
-went into kw_bias and the testbench's operating points were mended (failure
-notes 3.9 and 3.10). The command was::
+its bias generator and level shifters) was run outside CI at the three
+crossing corners with three mismatch samples each, on commit 4cb4022, whose
+testbench solves the generator once and holds its pbias in the later
+analyses (failure note 8.5). The command was::
 
-    signoff sim characterization/crossings.toml comparator --corner weak_start,fast_same,fast_hot_low --samples 3 -j 8
+    signoff sim characterization/crossings.toml comparator --corner weak_start,fast_same,fast_hot_low --samples 3 -j 4
 
-It took 197 s of wall time, and all nine runs gave a value.
+It took 48 s of wall time (2.7 core-minutes), and all nine runs gave a value.
 
 ============  ==================================  ===========  ===========
 Corner        Conditions                          Before,      After,
                                                   worst (mV)   worst (mV)
 ============  ==================================  ===========  ===========
-weak_start    ss, 1.62 V, -40 C, wcs R and HBT    4.06         0.66
-fast_same     ff, 1.98 V, 125 C, bcs R and HBT    3.69         0.39
-fast_hot_low  ff, 1.62 V, 125 C, wcs R, bcs HBT   3.69         0.74
+weak_start    ss, 1.62 V, -40 C, wcs R and HBT    1.66         0.76
+fast_same     ff, 1.98 V, 125 C, bcs R and HBT    1.27         1.16
+fast_hot_low  ff, 1.62 V, 125 C, wcs R, bcs HBT   1.35         0.54
 ============  ==================================  ===========  ===========
 
-Every value after calibration meets the 2.5 mV limit. Before the mend of
-note 3.10, weak_start sample 3 gave no value (no operating point at the start
-of its trip sweep); it now gives 4.06 mV before and 0.66 mV after.
+Every value after calibration meets the 2.5 mV limit. The testbench of the
+commit before it, db69842, run the same way on the same circuit (13.7
+core-minutes), gave the same figures to 0.1 uV in eight runs and no value at
+weak_start sample 2, where the transient fallback of the trip sweep's
+operating point stopped with "timestep too small".
