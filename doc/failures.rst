@@ -660,6 +660,28 @@ within 0.1 uV. Two of the 60 comparator runs fell back to ngspice's
 transient operating point once, each in the generator's operating point,
 against ten fallbacks in eight runs before.
 
+8.6 A clock source with no breakpoints (not kept)
+------------------------------------------------
+
+A copy of the start-up run at typical, -40 C, from the CI run of fde5b20
+took 158 s of CPU, with 7,863 accepted and 702 rejected steps. The 1 MHz
+clock is a pulse source with 5 ns edges, whose four corners a period are
+breakpoints: ngspice cuts the step at each one and grows it again towards
+the 50 ns largest step. A clock of the same period with no breakpoints, a
+B-source (vddd/2)(1 + tanh(sin(2 pi t/T)/(pi t_edge/T))) that crosses
+mid-level on the pulse's crossings with the slope of a t_edge linear edge,
+took 100 s with 4,043 accepted steps and gave the same supply current, ADC
+dip within 0.01 mV and ready time within one 50 ns step. Run over the start-up,
+vth_ramp and calibration testbenches (``signoff sim signoff/kilnwatch.toml
+startup vth_ramp calibration -j 7``), the 16 start-up runs took 19.5
+core-minutes against 48.3 in that CI run, but slow_cold at -5 C stopped at
+70.0 us with "timestep too small". With edges of 10 ns, that run passed in
+74 s against 120 s for the pulse clock, but typical at -5 and 60 C stopped
+the same way, each a few nanoseconds past a clock edge's mid-level (160.505
+and 66.005 us). A largest step of 20 ns with the 5 ns edge saved only 4 % on
+the failing run, and the trapezoidal rule moved the ADC dip by 1.7 mV. The
+pulse clock stays.
+
 9. One-point trim
 =================
 
