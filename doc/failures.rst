@@ -658,7 +658,9 @@ core-minutes against 57.7 in the CI run of fde5b20, and the 20 hot-trip runs
 calibration is within 0.4 uV of that run's, and every hot-trip residual
 within 0.1 uV. Two of the 60 comparator runs fell back to ngspice's
 transient operating point once, each in the generator's operating point,
-against ten fallbacks in eight runs before.
+against ten fallbacks in eight runs before. In the CI run of commit 01829ae
+the two testbenches took 16.3 and 10.6 core-minutes, and the whole of
+``.ci/run`` 168 against 243 in the run of fde5b20.
 
 8.6 A clock source with no breakpoints (not kept)
 ------------------------------------------------

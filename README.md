@@ -62,7 +62,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit fde5b20, copied unchanged.
+as run by `.ci/run` on a clean clone of commit 01829ae, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
 simulated from their extracted layouts in every bench that holds them, and
 the other blocks from their schematics (signoff writes "on the schematic"
@@ -101,7 +101,7 @@ the project's own.
 | time from a dem_step edge until vbe2 - vbe1 stays within 10 uV of its settled value, 2 pF on vbe, vbe1 and vbe2, worst edge of a rotation | at most 20 | 0.745 | us | slow_cold temp=-40 | 0.3959 | 0.745 | met on the schematic |
 | offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0899 | mV | typical temp=27 | 0.0899 | 0.0899 | met on the schematic |
 | offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.987 | mV | typical temp=27 | 0.987 | 0.987 | met on the schematic |
-| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.3371 | mV | typical sample 19 | 0.1873 | 1.3371 | met on the schematic |
+| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.3372 | mV | typical sample 19 | 0.1873 | 1.3372 | met on the schematic |
 | temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | met on the schematic |
 | temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | missed on the schematic (stretch) |
 | bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every corner at its own supply | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 | 0.99872 | 1.0093 | met on the schematic |
@@ -196,41 +196,45 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` on a clean clone of commit fde5b20 took 2002 s (33 minutes) of
-wall time and 14577 s (243 core-minutes) of user time on the 8-core
-machine, which is over the 200 core-minutes that CI aims at. The same
-benches took 11739 s (196 core-minutes) for commit 50567c7 in an earlier
-session. Every bench took about a quarter to two fifths more CPU time in
-this run, the benches that did not change too (model 23.4 against 16.5
-core-minutes, vth_ramp 4.9 against 3.5), so the machine ran slower than in
-that session; the start-up testbench's new 50 ns step, measured on this
-machine against the 20 ns step, saves a fifth of its runs' CPU time
-(failure note 8.4). The table below gives each bench's share in the run of
-fde5b20, read from the start and end times of its run folders (one ngspice
-thread a run, so a run's wall time is close to its CPU time).
+`.ci/run` on a clean clone of commit 01829ae took 1408 s (23 minutes) of
+wall time and 10088 s (168 core-minutes) of user time on the 8-core machine,
+under the 200 core-minutes that CI aims at; on a machine of 2 cores that
+user time is about 85 minutes of wall time (an estimate: the user time
+halved), under the 120 that CI has. The run of fde5b20 before it took 2002 s
+and 14577 s (243 core-minutes); the benches that did not change took 8 to 15
+% more CPU time there than here (vbe_spread 50.0 against 46.2 core-minutes,
+model 23.4 against 20.4). The comparator and hot-trip testbenches now solve
+the bias generator once at each temperature and hold its pbias in every
+later analysis (failure note 8.5), which took them from 57.7 and 25.8
+core-minutes in that run to 16.3 and 10.6. The table below gives each
+bench's share in the run of 01829ae, read from the start and end times of
+its run folders (one ngspice thread a run, so a run's wall time is close to
+its CPU time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| comparator | 60 | 57.7 | 3.1 |
-| vbe_spread | 6 | 50.0 | 8.7 |
-| startup | 16 | 48.3 | 3.6 |
-| comparator_hot_trip | 20 | 25.8 | 1.7 |
-| model | 63 | 23.4 | 0.6 |
+| vbe_spread | 6 | 46.2 | 8.1 |
+| startup | 16 | 42.5 | 3.3 |
+| model | 63 | 20.4 | 0.6 |
+| comparator | 60 | 16.3 | 0.9 |
+| comparator_hot_trip | 20 | 10.6 | 0.7 |
 | opamp | 12 | 6.1 | 2.9 |
-| core_match | 20 | 5.5 | 0.3 |
-| dem_settle | 6 | 4.9 | 0.9 |
-| vth_ramp, calibration | 2 | 8.4 | 4.9 |
-| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 8.7 | 0.7 |
+| core_match | 20 | 4.6 | 0.3 |
+| dem_settle | 6 | 4.0 | 0.7 |
+| vth_ramp, calibration | 2 | 6.9 | 3.9 |
+| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 7.0 | 0.6 |
 | flow, logic, faults, drawn blocks, tests | | about 3 | |
 
 The whole-circuit transients (startup, calibration, vth_ramp) run with
 trtol at its default under d_cosim and with KLU, which cut the start-up
-testbench from 7 to 15 CPU minutes a run to under 3 (failure note 8.2). The
-comparator's trim search starts each operating point from the last pbias,
-and its trip sweeps run in one pass from an operating point with cal open
-(failure note 8.3). Before that, the CI run of commit 4381bd7 took 268
-core-minutes, and in the run of d71f1e3 one comparator run passed the
-30-minute time-out.
+testbench from 7 to 15 CPU minutes a run to under 3 (failure note 8.2), and
+with a largest step of 50 ns (failure note 8.4). A clock source with no
+breakpoints would save two fifths more of their time, but it stopped some
+start-up runs with a timestep too small, so the pulse clock stays (failure
+note 8.6). The comparator's trip sweeps run in one pass from an operating
+point with cal open (failure note 8.3). Before these changes, the CI run of
+commit 4381bd7 took 268 core-minutes, and in the run of d71f1e3 one
+comparator run passed the 30-minute time-out.
 
 ## 4. Documents
 
