@@ -633,10 +633,10 @@ comparator run (184 s there) took 158 s of CPU alone, with ``rusage`` after
 each analysis: each of the search's five operating points started kw_bias's
 loop of 144 HBTs again from its nodeset on pbias and needed dynamic gmin
 stepping (20 s for the five), the trip sweep at code 0 took 18 s, and the
-trip sweep at the searched code 118 s, 98 s of it in matrix factoring: a
-pivot not found between two internal nodes of the loop's resistor made
-ngspice reorder the matrix, and its fill-in grew from 1,594 to 67,261
-non-zeros. Without the loop, an operating point of the comparator took
+trip sweep at the searched code 118 s, 98 s of it in matrix factoring: the
+matrix was reordered in that sweep and its fill-in grew from 1,594 to
+67,261 non-zeros (the log holds a pivot not found between two internal
+nodes of the loop's resistor). Without the loop, an operating point of the comparator took
 0.4 to 0.8 s.
 
 pbias drives only gates, so the generator's operating point does not depend
@@ -677,10 +677,9 @@ dip within 0.01 mV and ready time within one 50 ns step. Run over the start-up,
 vth_ramp and calibration testbenches (``signoff sim signoff/kilnwatch.toml
 startup vth_ramp calibration -j 7``), the 16 start-up runs took 19.5
 core-minutes against 48.3 in that CI run, but slow_cold at -5 C stopped at
-70.0 us with "timestep too small". With edges of 10 ns, that run passed in
+70.0 us with "timestep too small" (its time is in the 19.5). With edges of 10 ns, that run passed in
 74 s against 120 s for the pulse clock, but typical at -5 and 60 C stopped
-the same way, each a few nanoseconds past a clock edge's mid-level (160.505
-and 66.005 us). A largest step of 20 ns with the 5 ns edge saved only 4 % on
+the same way, each at a clock edge's mid-level (160.505 and 66.005 us). A largest step of 20 ns with the 5 ns edge saved only 4 % on
 the failing run, and the trapezoidal rule moved the ADC dip by 1.7 mV. The
 pulse clock stays.
 
