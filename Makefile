@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/kilnwatch.toml
-DRAWN   := signoff/kw_bjt_array.toml signoff/kw_mirror.toml
+DRAWN   := $(wildcard signoff/kw_*.toml)
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
@@ -36,7 +36,7 @@ layout: build/gds/kw_bjt_array.gds
 build/layout/cells/npn13G2_nx1.gds: layout/cells.py
 	$(KLAYOUT_PYTHON) layout/cells.py build/layout/cells
 
-build/gds/kw_bjt_array.gds: layout/draw.py build/layout/cells/npn13G2_nx1.gds spice/kw_bjt_array.spice spice/kw_mirror.spice
+build/gds/kw_bjt_array.gds: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.py)) build/layout/cells/npn13G2_nx1.gds $(SPICE)
 	$(PYTHON) layout/draw.py build/layout/cells build/gds
 
 build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)

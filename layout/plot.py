@@ -57,8 +57,8 @@ def draw(gds, png):
 def main():
     gds_dir, out_dir = Path(sys.argv[1]), Path(sys.argv[2])
     out_dir.mkdir(parents=True, exist_ok=True)
-    for cell in ("kw_bjt_array", "kw_mirror"):
-        draw(gds_dir / f"{cell}.gds", out_dir / f"{cell}.png")
+    for gds in sorted(gds_dir.glob("kw_*.gds")):
+        draw(gds, out_dir / f"{gds.stem}.png")
 
 
 if __name__ == "__main__":
