@@ -115,6 +115,76 @@ def checked(search):
     return search
 
 
+# ------------------------------------------------------------------------------
+# Devices of the netlist simulated
+# ------------------------------------------------------------------------------
+# An extracted block numbers its devices afresh (X0, X1, ...) and may hold a
+# device as several parallel pieces, so the probes are found by their nets.
+
+def subcircuit(text, cell):
+    """(name, nets, model) of every X line of one subcircuit."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends", text.replace("\n+", " "))
+    if found is None:
+        raise BenchError(f"the netlist simulated has no subcircuit {cell}")
+    devices = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        devices.append((words[0].lower(), [net.lower() for net in nets[:-1]], nets[-1].lower()))
+    return devices
+
+
+def offset_devices(text):
+    """The comparator's input pieces on the threshold side."""
+    names = [name for name, nets, model in subcircuit(text, "kw_comparator")
+             if model == "sg13_lv_pmos" and nets[:2] == ["trim_up", "vth"]]
+    if not names:
+        raise BenchError("kw_comparator has no sg13_lv_pmos from vth to trim_up")
+    return names
+
+
+def steering_devices(text):
+    """The trim DAC's switch pieces, by side (u, d) and bit."""
+    groups = {}
+    for name, nets, model in subcircuit(text, "kw_trim_dac"):
+        bit = re.fullmatch(r"t([0-4])(_n)?", nets[1]) if len(nets) == 4 else None
+        side = {"trim_up": "u", "trim_down": "d"}.get(nets[0]) if nets else None
+        if model == "sg13_hv_pmos" and bit and side:
+            groups.setdefault(f"{side}{bit[1]}", []).append(name)
+    missing = sorted({f"{side}{bit}" for side in "ud" for bit in range(5)} - set(groups))
+    if missing:
+        raise BenchError(f"kw_trim_dac has no steering switch for {', '.join(missing)}")
+    return groups
+
+
+def injection(text, path):
+    """Control lines that set delvto on every input piece and check it."""
+    lines, checks = [], []
+    for index in (1, 2):
+        for name in offset_devices(text):
+            probe = f"@n.{path.format(index)}.xcomparator.{name}.nsg13_lv_pmos[delvto]"
+            lines.append(f"alter {probe} = $&offset{index}")
+            checks.append(f"abs({probe} - offset{index})")
+    return "\n".join(lines + [f"let injection_error = {' + '.join(checks)}"])
+
+
+def steering_probes(text):
+    """Saves, and the current of each switch summed over its pieces at open_s."""
+    saves, measures, sums = [], [], []
+    for index in (1, 2):
+        for key, names in sorted(steering_devices(text).items()):
+            parts = []
+            for piece, name in enumerate(names):
+                probe = f"@n.xdut.xrange{index}.xtrim.{name}.nsg13_hv_pmos[ids]"
+                saves.append(f"save {probe}")
+                measures.append(f"meas tran i{index}_{key}_{piece} find {probe} at=$&open_s")
+                parts.append(f"i{index}_{key}_{piece}")
+            sums.append(f"let i{index}_{key} = {' + '.join(parts)}")
+    return "\n".join(saves), "\n".join(measures + sums)
+
+
 def handed_on(search):
     return "\n".join(f"let {name} = {search[name]!r}" for name in HANDED_ON) + "\n"
 
@@ -125,11 +195,21 @@ def main():
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     folder = Path(folder)
     common = f".include {header}\n.include {netlist}\n"
+    cells = Path(netlist).read_text()
+    saves, currents = steering_probes(cells)
 
-    search_text = f"kilnwatch calibration search\n{common}.include {STDCELLS}\n{parents(folder)}\n{body(ROOT / 'benches/calibration_search.sp')}"
+    search_body = body(ROOT / "benches/calibration_search.sp", {
+        ".include trim_dac_saves.inc": saves,
+        ".include offset_injection.inc": injection(cells, "xdut.xrange{}"),
+        ".include trim_dac_currents.inc": currents,
+    })
+    search_text = f"kilnwatch calibration search\n{common}.include {STDCELLS}\n{parents(folder)}\n{search_body}"
     search = checked(values(run(folder, "search", search_text), HANDED_ON + CHECKS))
 
-    trip_body = body(ROOT / "benches/calibration_trip.sp", {".include calibration_values.inc": handed_on(search)})
+    trip_body = body(ROOT / "benches/calibration_trip.sp", {
+        ".include calibration_values.inc": handed_on(search),
+        ".include offset_injection.inc": injection(cells, "xrep{}"),
+    })
     if "let vdda_cal" not in trip_body:
         raise BenchError("calibration_trip.sp has no place for the handed-on values")
     trip = values(run(folder, "trip", f"kilnwatch calibration trip\n{common}{(SPICE / 'kw_range.spice').read_text()}\n{trip_body}"),

@@ -34,23 +34,17 @@ Rth2  vth2_s vth2 10k
 save v(ready) v(vdda) v(vddd) v(vth1) v(vth2) v(xdut.cal) v(xdut.pbias) v(xdut.cmp1) v(xdut.cmp2)
 save v(xdut.t1_4) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0)
 save v(xdut.t2_4) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
-save @n.xdut.xrange1.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xu4.nsg13_hv_pmos[ids]
-save @n.xdut.xrange1.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd1.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd2.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd3.nsg13_hv_pmos[ids] @n.xdut.xrange1.xtrim.xd4.nsg13_hv_pmos[ids]
-save @n.xdut.xrange2.xtrim.xu0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu1.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu2.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu3.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xu4.nsg13_hv_pmos[ids]
-save @n.xdut.xrange2.xtrim.xd0.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd1.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd2.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd3.nsg13_hv_pmos[ids] @n.xdut.xrange2.xtrim.xd4.nsg13_hv_pmos[ids]
+* steering-switch currents, found by their nets in the netlist simulated
+.include trim_dac_saves.inc
 
 * ------------------------------------------------------------------------------
 * Injected input offsets
 * ------------------------------------------------------------------------------
-* delvto on the input device at the threshold side moves the trip point
+* delvto on the input devices at the threshold side moves the trip point
 * V(vin) - V(vth) by about the same amount and sign (+6.08 mV for +6 mV).
 let offset1 = 6m
 let offset2 = -9m
-alter @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
-alter @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
-let injected1 = @n.xdut.xrange1.xcomparator.xm1.nsg13_lv_pmos[delvto]
-let injected2 = @n.xdut.xrange2.xcomparator.xm1.nsg13_lv_pmos[delvto]
-let injection_error = abs(injected1 - offset1) + abs(injected2 - offset2)
+.include offset_injection.inc
 
 * ------------------------------------------------------------------------------
 * Start-up and calibration
@@ -94,26 +88,7 @@ meas tran t2_3_run find v(xdut.t2_3) at=$&run_s
 meas tran t2_2_run find v(xdut.t2_2) at=$&run_s
 meas tran t2_1_run find v(xdut.t2_1) at=$&run_s
 meas tran t2_0_run find v(xdut.t2_0) at=$&run_s
-meas tran i1_u0 find @n.xdut.xrange1.xtrim.xu0.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_u1 find @n.xdut.xrange1.xtrim.xu1.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_u2 find @n.xdut.xrange1.xtrim.xu2.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_u3 find @n.xdut.xrange1.xtrim.xu3.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_u4 find @n.xdut.xrange1.xtrim.xu4.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_d0 find @n.xdut.xrange1.xtrim.xd0.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_d1 find @n.xdut.xrange1.xtrim.xd1.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_d2 find @n.xdut.xrange1.xtrim.xd2.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_d3 find @n.xdut.xrange1.xtrim.xd3.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i1_d4 find @n.xdut.xrange1.xtrim.xd4.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_u0 find @n.xdut.xrange2.xtrim.xu0.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_u1 find @n.xdut.xrange2.xtrim.xu1.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_u2 find @n.xdut.xrange2.xtrim.xu2.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_u3 find @n.xdut.xrange2.xtrim.xu3.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_u4 find @n.xdut.xrange2.xtrim.xu4.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_d0 find @n.xdut.xrange2.xtrim.xd0.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_d1 find @n.xdut.xrange2.xtrim.xd1.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_d2 find @n.xdut.xrange2.xtrim.xd2.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_d3 find @n.xdut.xrange2.xtrim.xd3.nsg13_hv_pmos[ids] at=$&open_s
-meas tran i2_d4 find @n.xdut.xrange2.xtrim.xd4.nsg13_hv_pmos[ids] at=$&open_s
+.include trim_dac_currents.inc
 meas tran cmp1_open find v(xdut.cmp1) at=$&decide_s
 meas tran cmp2_open find v(xdut.cmp2) at=$&decide_s
 

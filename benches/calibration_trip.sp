@@ -65,10 +65,7 @@ option reltol=1e-4
 * Trip points of the replicas at the calibration codes
 * ------------------------------------------------------------------------------
 .include calibration_values.inc
-alter @n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset1
-alter @n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto] = $&offset2
-let injection_error = abs(@n.xrep1.xcomparator.xm1.nsg13_lv_pmos[delvto] - offset1)
-let injection_error = injection_error + abs(@n.xrep2.xcomparator.xm1.nsg13_lv_pmos[delvto] - offset2)
+.include offset_injection.inc
 alter vrep_dda dc = $&vdda_cal
 alter vrep_bias dc = $&pbias_cal
 alter vrep_th1 dc = $&vth1_cal

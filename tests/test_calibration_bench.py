@@ -98,3 +98,35 @@ def test_missing_own_include_fails():
 def test_placeholder_absent_from_deck_fails():
     with pytest.raises(calibration.BenchError, match="no place"):
         calibration.body(PARTS / "lost.sp", {".include calibration_values.inc": "let code1 = 3\n"})
+
+
+# ------------------------------------------------------------------------------
+# Probes found by their nets
+# ------------------------------------------------------------------------------
+
+EXTRACTED = (PARTS / "extracted_cells.spice").read_text()
+
+
+def test_every_input_piece_on_the_threshold_side_gets_the_offset():
+    lines = calibration.injection(EXTRACTED, "xdut.xrange{}").split("\n")
+    assert "alter @n.xdut.xrange1.xcomparator.x1.nsg13_lv_pmos[delvto] = $&offset1" in lines
+    assert "alter @n.xdut.xrange2.xcomparator.x2.nsg13_lv_pmos[delvto] = $&offset2" in lines
+    assert len([line for line in lines if line.startswith("alter")]) == 4
+    assert lines[-1].count("abs(") == 4
+
+
+def test_switch_pieces_are_summed_by_side_and_bit():
+    groups = calibration.steering_devices(EXTRACTED)
+    assert groups["u1"] == ["x2", "x3"]
+    assert groups["d0"] == ["x1"]
+    assert "x11" not in sum(groups.values(), [])
+    saves, currents = calibration.steering_probes(EXTRACTED)
+    assert "let i1_u1 = i1_u1_0 + i1_u1_1" in currents.split("\n")
+    assert "save @n.xdut.xrange2.xtrim.x10.nsg13_hv_pmos[ids]" in saves.split("\n")
+
+
+def test_a_missing_switch_or_block_fails():
+    with pytest.raises(calibration.BenchError, match="u4"):
+        calibration.steering_devices(EXTRACTED.replace("X9 trim_up t4", "X9 trim_up vdda"))
+    with pytest.raises(calibration.BenchError, match="kw_comparator"):
+        calibration.offset_devices(EXTRACTED.replace("kw_comparator", "kw_other"))
