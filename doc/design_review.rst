@@ -302,7 +302,8 @@ findings and what covers each are listed below.
      - The blocks without HBTs are drawn first. The bias leaf and the DAC
        are drawn only after bias_dc, opamp and comparator converge there
        with self-heating on.
-     - not drawn yet; the drawn-block work carries it
+     - bias_dc, opamp and comparator converge at slow_cold, −40 °C with
+       self-heating on in both blocks, figures unchanged (kilnwatch drawn core, section 5)
    * - 24
      - The op-amp's offset comes mostly from its 4/8 µm NMOS load, so a
        larger input pair alone does little, and the bias current's σ is

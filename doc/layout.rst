@@ -69,3 +69,35 @@ end's configuration simulates both blocks from their extracted netlists, so
 dvbe_sigma and every other row that holds them is judged on the extracted
 layout. A planted layout fault, ``tests/faults/diode_base_open.patch``, drops
 the base via of every diode-connected instance and must fail LVS.
+
+5. Self-heating in the HBT blocks
+=================================
+
+An extracted npn13G2 carries the kit's self-heating (selft = 1), because the
+layout holds geometry only. The schematics of the bias leaf and the trim DAC
+had it switched off, since it had stalled the dead-state operating point at
+slow_cold, −40 °C. Before either block was drawn, the three benches that
+start from that state were run at slow_cold, −40 °C on the schematic with
+self-heating on in every HBT of both blocks. The table below compares them
+with the same runs with self-heating off (``signoff sim
+signoff/kilnwatch.toml BENCH --corner slow_cold --at temp=-40``; the
+comparator bench at its corner temperature, 20 mismatch samples), run on
+2026-12-24 on the schematics of the commit that brings this section, with
+``selft=0`` put back for the right-hand column.
+
+=============================  ==================  ==================
+Figure                         self-heating on     self-heating off
+=============================  ==================  ==================
+bias_dc: loop current          0.43143 µA          0.43144 µA
+bias_dc: PTAT ratio            0.99871             0.99872
+opamp: phase margin            67.078°             67.077°
+opamp: DC loop gain            56.252 dB           56.252 dB
+comparator: offset after trim  1.195 mV (worst)    1.195 mV (worst)
+comparator: offset before      0.674 to 4.443 mV   0.674 to 4.443 mV
+=============================  ==================  ==================
+
+Every operating point converged by ngspice's dynamic gmin stepping, with no
+transient fallback. Each run prints "The temperature limiting function
+received NaN" once at its first iteration, also with self-heating off in
+both blocks, where it comes from the extracted BJT array. Both blocks are
+therefore drawn, and their schematics carry the kit's default self-heating.

@@ -15,28 +15,28 @@ Xamp  ib   ia   pbias pbias vdda vss kw_opamp
 * Qa, 16 instances at three times Qb's current
 * ------------------------------------------------------------------------------
 
-* Self-heating is off in Qa and Qb. They dissipate microwatts, and the kit's
-* thermal node stalls the operating point at zero current and at -40 C.
+* Qa and Qb keep the kit's self-heating, as their drawn and extracted form
+* does; the dead-state operating point at slow_cold, -40 C still converges.
 * 16:128 with p = 3: VT*0.1*sqrt(1/16 + 1/128) / (VT*ln 24) = 0.83 % of current.
 * Neither count may equal an Nx in use, since an extracted array joins such
 * emitters into one device with one mismatch draw.
 
-XQA1  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA2  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA3  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA4  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA5  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA6  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA7  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA8  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA9  ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA10 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA11 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA12 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA13 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA14 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA15 ia   ia   vss vss npn13G2 Nx=1 selft=0
-XQA16 ia   ia   vss vss npn13G2 Nx=1 selft=0
+XQA1  ia   ia   vss vss npn13G2 Nx=1
+XQA2  ia   ia   vss vss npn13G2 Nx=1
+XQA3  ia   ia   vss vss npn13G2 Nx=1
+XQA4  ia   ia   vss vss npn13G2 Nx=1
+XQA5  ia   ia   vss vss npn13G2 Nx=1
+XQA6  ia   ia   vss vss npn13G2 Nx=1
+XQA7  ia   ia   vss vss npn13G2 Nx=1
+XQA8  ia   ia   vss vss npn13G2 Nx=1
+XQA9  ia   ia   vss vss npn13G2 Nx=1
+XQA10 ia   ia   vss vss npn13G2 Nx=1
+XQA11 ia   ia   vss vss npn13G2 Nx=1
+XQA12 ia   ia   vss vss npn13G2 Nx=1
+XQA13 ia   ia   vss vss npn13G2 Nx=1
+XQA14 ia   ia   vss vss npn13G2 Nx=1
+XQA15 ia   ia   vss vss npn13G2 Nx=1
+XQA16 ia   ia   vss vss npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * R, rppd body, rhigh and rsil cancel its first-order TC
@@ -74,134 +74,134 @@ XRH3  nrh3 nqb  vss rhigh w=2u   l=5.614u
 * Qb, 128 instances
 * ------------------------------------------------------------------------------
 
-XQB1   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB2   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB3   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB4   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB5   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB6   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB7   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB8   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB9   nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB10  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB11  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB12  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB13  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB14  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB15  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB16  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB17  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB18  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB19  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB20  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB21  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB22  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB23  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB24  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB25  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB26  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB27  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB28  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB29  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB30  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB31  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB32  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB33  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB34  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB35  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB36  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB37  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB38  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB39  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB40  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB41  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB42  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB43  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB44  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB45  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB46  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB47  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB48  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB49  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB50  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB51  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB52  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB53  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB54  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB55  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB56  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB57  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB58  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB59  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB60  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB61  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB62  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB63  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB64  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB65  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB66  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB67  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB68  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB69  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB70  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB71  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB72  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB73  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB74  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB75  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB76  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB77  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB78  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB79  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB80  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB81  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB82  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB83  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB84  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB85  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB86  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB87  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB88  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB89  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB90  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB91  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB92  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB93  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB94  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB95  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB96  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB97  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB98  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB99  nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB100 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB101 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB102 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB103 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB104 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB105 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB106 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB107 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB108 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB109 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB110 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB111 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB112 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB113 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB114 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB115 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB116 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB117 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB118 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB119 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB120 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB121 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB122 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB123 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB124 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB125 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB126 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB127 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
-XQB128 nqb  nqb  vss vss npn13G2 Nx=1 selft=0
+XQB1   nqb  nqb  vss vss npn13G2 Nx=1
+XQB2   nqb  nqb  vss vss npn13G2 Nx=1
+XQB3   nqb  nqb  vss vss npn13G2 Nx=1
+XQB4   nqb  nqb  vss vss npn13G2 Nx=1
+XQB5   nqb  nqb  vss vss npn13G2 Nx=1
+XQB6   nqb  nqb  vss vss npn13G2 Nx=1
+XQB7   nqb  nqb  vss vss npn13G2 Nx=1
+XQB8   nqb  nqb  vss vss npn13G2 Nx=1
+XQB9   nqb  nqb  vss vss npn13G2 Nx=1
+XQB10  nqb  nqb  vss vss npn13G2 Nx=1
+XQB11  nqb  nqb  vss vss npn13G2 Nx=1
+XQB12  nqb  nqb  vss vss npn13G2 Nx=1
+XQB13  nqb  nqb  vss vss npn13G2 Nx=1
+XQB14  nqb  nqb  vss vss npn13G2 Nx=1
+XQB15  nqb  nqb  vss vss npn13G2 Nx=1
+XQB16  nqb  nqb  vss vss npn13G2 Nx=1
+XQB17  nqb  nqb  vss vss npn13G2 Nx=1
+XQB18  nqb  nqb  vss vss npn13G2 Nx=1
+XQB19  nqb  nqb  vss vss npn13G2 Nx=1
+XQB20  nqb  nqb  vss vss npn13G2 Nx=1
+XQB21  nqb  nqb  vss vss npn13G2 Nx=1
+XQB22  nqb  nqb  vss vss npn13G2 Nx=1
+XQB23  nqb  nqb  vss vss npn13G2 Nx=1
+XQB24  nqb  nqb  vss vss npn13G2 Nx=1
+XQB25  nqb  nqb  vss vss npn13G2 Nx=1
+XQB26  nqb  nqb  vss vss npn13G2 Nx=1
+XQB27  nqb  nqb  vss vss npn13G2 Nx=1
+XQB28  nqb  nqb  vss vss npn13G2 Nx=1
+XQB29  nqb  nqb  vss vss npn13G2 Nx=1
+XQB30  nqb  nqb  vss vss npn13G2 Nx=1
+XQB31  nqb  nqb  vss vss npn13G2 Nx=1
+XQB32  nqb  nqb  vss vss npn13G2 Nx=1
+XQB33  nqb  nqb  vss vss npn13G2 Nx=1
+XQB34  nqb  nqb  vss vss npn13G2 Nx=1
+XQB35  nqb  nqb  vss vss npn13G2 Nx=1
+XQB36  nqb  nqb  vss vss npn13G2 Nx=1
+XQB37  nqb  nqb  vss vss npn13G2 Nx=1
+XQB38  nqb  nqb  vss vss npn13G2 Nx=1
+XQB39  nqb  nqb  vss vss npn13G2 Nx=1
+XQB40  nqb  nqb  vss vss npn13G2 Nx=1
+XQB41  nqb  nqb  vss vss npn13G2 Nx=1
+XQB42  nqb  nqb  vss vss npn13G2 Nx=1
+XQB43  nqb  nqb  vss vss npn13G2 Nx=1
+XQB44  nqb  nqb  vss vss npn13G2 Nx=1
+XQB45  nqb  nqb  vss vss npn13G2 Nx=1
+XQB46  nqb  nqb  vss vss npn13G2 Nx=1
+XQB47  nqb  nqb  vss vss npn13G2 Nx=1
+XQB48  nqb  nqb  vss vss npn13G2 Nx=1
+XQB49  nqb  nqb  vss vss npn13G2 Nx=1
+XQB50  nqb  nqb  vss vss npn13G2 Nx=1
+XQB51  nqb  nqb  vss vss npn13G2 Nx=1
+XQB52  nqb  nqb  vss vss npn13G2 Nx=1
+XQB53  nqb  nqb  vss vss npn13G2 Nx=1
+XQB54  nqb  nqb  vss vss npn13G2 Nx=1
+XQB55  nqb  nqb  vss vss npn13G2 Nx=1
+XQB56  nqb  nqb  vss vss npn13G2 Nx=1
+XQB57  nqb  nqb  vss vss npn13G2 Nx=1
+XQB58  nqb  nqb  vss vss npn13G2 Nx=1
+XQB59  nqb  nqb  vss vss npn13G2 Nx=1
+XQB60  nqb  nqb  vss vss npn13G2 Nx=1
+XQB61  nqb  nqb  vss vss npn13G2 Nx=1
+XQB62  nqb  nqb  vss vss npn13G2 Nx=1
+XQB63  nqb  nqb  vss vss npn13G2 Nx=1
+XQB64  nqb  nqb  vss vss npn13G2 Nx=1
+XQB65  nqb  nqb  vss vss npn13G2 Nx=1
+XQB66  nqb  nqb  vss vss npn13G2 Nx=1
+XQB67  nqb  nqb  vss vss npn13G2 Nx=1
+XQB68  nqb  nqb  vss vss npn13G2 Nx=1
+XQB69  nqb  nqb  vss vss npn13G2 Nx=1
+XQB70  nqb  nqb  vss vss npn13G2 Nx=1
+XQB71  nqb  nqb  vss vss npn13G2 Nx=1
+XQB72  nqb  nqb  vss vss npn13G2 Nx=1
+XQB73  nqb  nqb  vss vss npn13G2 Nx=1
+XQB74  nqb  nqb  vss vss npn13G2 Nx=1
+XQB75  nqb  nqb  vss vss npn13G2 Nx=1
+XQB76  nqb  nqb  vss vss npn13G2 Nx=1
+XQB77  nqb  nqb  vss vss npn13G2 Nx=1
+XQB78  nqb  nqb  vss vss npn13G2 Nx=1
+XQB79  nqb  nqb  vss vss npn13G2 Nx=1
+XQB80  nqb  nqb  vss vss npn13G2 Nx=1
+XQB81  nqb  nqb  vss vss npn13G2 Nx=1
+XQB82  nqb  nqb  vss vss npn13G2 Nx=1
+XQB83  nqb  nqb  vss vss npn13G2 Nx=1
+XQB84  nqb  nqb  vss vss npn13G2 Nx=1
+XQB85  nqb  nqb  vss vss npn13G2 Nx=1
+XQB86  nqb  nqb  vss vss npn13G2 Nx=1
+XQB87  nqb  nqb  vss vss npn13G2 Nx=1
+XQB88  nqb  nqb  vss vss npn13G2 Nx=1
+XQB89  nqb  nqb  vss vss npn13G2 Nx=1
+XQB90  nqb  nqb  vss vss npn13G2 Nx=1
+XQB91  nqb  nqb  vss vss npn13G2 Nx=1
+XQB92  nqb  nqb  vss vss npn13G2 Nx=1
+XQB93  nqb  nqb  vss vss npn13G2 Nx=1
+XQB94  nqb  nqb  vss vss npn13G2 Nx=1
+XQB95  nqb  nqb  vss vss npn13G2 Nx=1
+XQB96  nqb  nqb  vss vss npn13G2 Nx=1
+XQB97  nqb  nqb  vss vss npn13G2 Nx=1
+XQB98  nqb  nqb  vss vss npn13G2 Nx=1
+XQB99  nqb  nqb  vss vss npn13G2 Nx=1
+XQB100 nqb  nqb  vss vss npn13G2 Nx=1
+XQB101 nqb  nqb  vss vss npn13G2 Nx=1
+XQB102 nqb  nqb  vss vss npn13G2 Nx=1
+XQB103 nqb  nqb  vss vss npn13G2 Nx=1
+XQB104 nqb  nqb  vss vss npn13G2 Nx=1
+XQB105 nqb  nqb  vss vss npn13G2 Nx=1
+XQB106 nqb  nqb  vss vss npn13G2 Nx=1
+XQB107 nqb  nqb  vss vss npn13G2 Nx=1
+XQB108 nqb  nqb  vss vss npn13G2 Nx=1
+XQB109 nqb  nqb  vss vss npn13G2 Nx=1
+XQB110 nqb  nqb  vss vss npn13G2 Nx=1
+XQB111 nqb  nqb  vss vss npn13G2 Nx=1
+XQB112 nqb  nqb  vss vss npn13G2 Nx=1
+XQB113 nqb  nqb  vss vss npn13G2 Nx=1
+XQB114 nqb  nqb  vss vss npn13G2 Nx=1
+XQB115 nqb  nqb  vss vss npn13G2 Nx=1
+XQB116 nqb  nqb  vss vss npn13G2 Nx=1
+XQB117 nqb  nqb  vss vss npn13G2 Nx=1
+XQB118 nqb  nqb  vss vss npn13G2 Nx=1
+XQB119 nqb  nqb  vss vss npn13G2 Nx=1
+XQB120 nqb  nqb  vss vss npn13G2 Nx=1
+XQB121 nqb  nqb  vss vss npn13G2 Nx=1
+XQB122 nqb  nqb  vss vss npn13G2 Nx=1
+XQB123 nqb  nqb  vss vss npn13G2 Nx=1
+XQB124 nqb  nqb  vss vss npn13G2 Nx=1
+XQB125 nqb  nqb  vss vss npn13G2 Nx=1
+XQB126 nqb  nqb  vss vss npn13G2 Nx=1
+XQB127 nqb  nqb  vss vss npn13G2 Nx=1
+XQB128 nqb  nqb  vss vss npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Start-up

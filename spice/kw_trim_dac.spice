@@ -22,15 +22,15 @@ XP1   nq     pbias vdda vdda sg13_hv_pmos w=3.36u l=20u as=1.14p ad=1.14p ps=7.4
 XPA   source pbias vdda vdda sg13_hv_pmos w=3.64u l=20u as=1.24p ad=1.24p ps=7.96u pd=7.96u
 
 * four instances a side, since each npn13G2 draws its own 10 % area error;
-* self-heating off, as each carries under 0.1 uA
-XQ1   nq     nq vss vss npn13G2 Nx=1 selft=0
-XQ2   nq     nq vss vss npn13G2 Nx=1 selft=0
-XQ3   nq     nq vss vss npn13G2 Nx=1 selft=0
-XQ4   nq     nq vss vss npn13G2 Nx=1 selft=0
-XO1   source nq vss vss npn13G2 Nx=1 selft=0
-XO2   source nq vss vss npn13G2 Nx=1 selft=0
-XO3   source nq vss vss npn13G2 Nx=1 selft=0
-XO4   source nq vss vss npn13G2 Nx=1 selft=0
+* the kit's self-heating kept, as in the drawn and extracted form
+XQ1   nq     nq vss vss npn13G2 Nx=1
+XQ2   nq     nq vss vss npn13G2 Nx=1
+XQ3   nq     nq vss vss npn13G2 Nx=1
+XQ4   nq     nq vss vss npn13G2 Nx=1
+XO1   source nq vss vss npn13G2 Nx=1
+XO2   source nq vss vss npn13G2 Nx=1
+XO3   source nq vss vss npn13G2 Nx=1
+XO4   source nq vss vss npn13G2 Nx=1
 
 * 6.3 MOhm of rhigh, 89 nA of Vbe/R at 27 C, about 1 mV a code with Ip
 XR1   nq     nr1 vss rhigh w=0.5u l=267.5u
