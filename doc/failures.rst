@@ -449,6 +449,28 @@ NBL.c and NBL.d. The PMOS cells now abut so that their wells merge, and an n+
 tie drawn along the bottom of the row inside the merged well holds every P+
 region within the 20 um of LU.a.
 
+6.5 Off-grid shapes in the op-amp
+---------------------------------
+
+The first DRC run of kw_opamp reported 3.1 Offgrid on nine layers (1,344
+shapes). The ptap1 cells were spread evenly along each row and the Via1
+stacks evenly along each source and drain strip, and both spacings were
+divisions that fall off the 5 nm grid. Both positions are now rounded to
+the grid.
+
+6.6 Extracted op-amp offset against the schematic's
+---------------------------------------------------
+
+With the pair and the load drawn as halves for the common centroid, the
+extracted op-amp gave -129 uV of offset at typical in the opamp_block
+testbench and the schematic -369 uV, with the same gain. The load was one
+8 um device in the schematic and two 4 um devices in the layout. In weak
+inversion the model carries a different current per square at the two
+widths, and only the drawn halves have the width of XM5's fingers, which
+the sizing of XM5 assumes. The schematic now gives the pair and the load as
+two fingers (ng = 2) at the same W and L, and both netlists give -129 uV
+and 104.29 dB.
+
 7. Error model
 ==============
 

@@ -7,7 +7,8 @@ kilnwatch drawn core
 
 kw_bjt_array and kw_mirror are drawn by ``layout/draw.py`` from the kit's
 device cells, which ``layout/cells.py`` writes one PCell at a time (npn13G2
-with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). The script reads the device
+with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). kw_opamp is drawn the same
+way by a module of its own (section 6). The script reads the device
 list of each block from its netlist in ``spice/``, so a change of count or
 connection there is drawn by ``make layout`` and then checked by LVS. No
 device geometry is drawn by hand. Every device terminal is strapped up to
@@ -101,3 +102,101 @@ transient fallback. Each run prints "The temperature limiting function
 received NaN" once at its first iteration, also with self-heating off in
 both blocks, where it comes from the extracted BJT array. Both blocks are
 therefore drawn, and their schematics carry the kit's default self-heating.
+
+6. Op-amp
+=========
+
+6.1 Floorplan
+-------------
+
+kw_opamp is drawn by ``layout/opamp.py`` from kit PCells of every device
+size that its netlist uses, and the script stops if a device in the netlist
+changes model, size, finger count or bulk. The devices sit in five bands,
+listed below from the bottom up. Each band has its own Metal3 tracks, and
+one Metal4 riser a net at the left edge joins them.
+
+=========  =====================================================================
+Band       Contents
+=========  =====================================================================
+1          XRT and XRZ (rhigh), laid along x side by side
+2          load XM3 XM4 XM4 XM3 (four 4/16 um halves), then XMB3
+3          XM5, nine 4/8 um fingers with sources at both ends
+4          hv cascode XM6 and its bias diode XMB2
+5          pair XM1 XM2 XM2 XM1 (four 10/4 um halves), then XMT, XMB1, XM7
+=========  =====================================================================
+
+The pair is placed in common centroid in an n-well of its own. An n+ tie
+runs along the bottom of that well and is strapped to the pair's common
+sources, so the bulk is tail as in the schematic. The load is interleaved
+the same way under it. The three hv PMOS abut so that their wells merge,
+and n+ ties below the row and above XMT hold that well at vdda. p+ ties
+(ptap1) run below bands 2 to 4. The Miller capacitor XCC (cmim, 39.1 um
+square) sits to the right of the devices. Its bottom plate (n1) and its top
+plate (nz, on TopMetal1) come down to tracks of band 1. Every net is named
+on its riser, with a pin on the six ports only, so that the extracted
+netlist keeps the names tail, ntail, nd, n1, nc, ncg, nb and nz that the
+testbenches probe. The block measures 147 x 55 um, of which LVS counts
+8,046 um².
+
+.. image:: plots/kw_opamp.png
+
+6.2 Extracted devices
+---------------------
+
+Before any figure was read from the extracted block, its devices were
+compared with the schematic's in the netlist that ``signoff extract
+signoff/kw_opamp.toml kw_opamp`` writes. Magic gives one device a drawn
+half or finger, and LVS merges them. The comparison is given below.
+
+==========  =========================  ====================================
+Device      Schematic                  Extracted
+==========  =========================  ====================================
+XM1, XM2    20/4 um, ng = 2            2 x 10/4 um each, bulk tail
+XM3, XM4    8/16 um, ng = 2            2 x 4/16 um each
+XM5         36/8 um, ng = 9            9 x 4/8 um
+XM6         hv 5.6/1 um                hv 5.6/1 um
+XM7         hv 11/5 um                 hv 11/5 um
+XMT         hv 20/20 um                hv 20/20 um
+XMB1        hv 5/20 um                 hv 5/20 um
+XMB2        hv 0.64/1 um               hv 0.64/1 um
+XMB3        0.5/10 um                  0.5/10 um
+XRT, XRZ    rhigh 0.5/34, 0.5/24 um    rhigh 0.5/34, 0.5/24 um, bulk vss
+XCC         cmim 39.1 x 39.1 um        cmim 39.1 x 39.1 um, top plate nz
+==========  =========================  ====================================
+
+The 14 schematic devices give 26 extracted ones with the same nets and the
+same total widths. The schematic gives the pair and the load as two fingers
+(ng = 2) because the model treats two 4 um fingers differently from one
+8 um device in weak inversion (failure note 6.6). Besides the devices, the
+extracted netlist holds two floating nodes, Magic's resistor layer under
+the bodies of XRT and XRZ, which carry only capacitance (4.4 and 3.1 fF to
+vss).
+Magic extracts 370 fF of wiring capacitance.
+
+6.3 Checks
+----------
+
+The op-amp has its own configuration of kind analog
+(``signoff/kw_opamp.toml``) with the kit's DRC deck, LVS and one row on the
+op-amp alone, the opamp_gain row on the opamp_block testbench. That
+testbench biases pbias from one diode-connected mirror unit at 0.5 uA, holds
+the inputs at 0.6 V and servos inn until out sits at pbias, 0.1 V below it
+and 0.1 V above it. ``signoff run signoff/kw_opamp.toml`` on 2026-12-24, on
+the sources of the commit that brings this section, ended SIGNOFF PASS with
+zero DRC errors and LVS matched. Its figures from the extracted layout are
+listed below, each at the corner's own temperature.
+
+===========  ==========  ===========  ========
+Corner       Gain        Offset       pbias
+===========  ==========  ===========  ========
+typical      104.29 dB   −129 µV      0.876 V
+slow_cold    101.79 dB   −180 µV      0.600 V
+fast_hot     83.63 dB    750 µV       1.190 V
+===========  ==========  ===========  ========
+
+The row asks for at least 70 dB. At typical the same testbench on the
+schematic (``signoff sim signoff/kw_opamp.toml opamp_block --corner typical
+--schematic``, same date) gives 104.29 dB and −129 µV, so the drawn wiring
+moves neither figure. The front end's configuration lists the drawn
+op-amp, but it is simulated from its layout only once kw_bias, which
+instantiates it, no longer holds it.

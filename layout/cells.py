@@ -8,6 +8,7 @@ Writes each kit device cell that draw.py places, one PCell a file, because
 IHP's PCells are only reliable when they are written one at a time.
 """
 
+import importlib
 import os
 import sys
 from pathlib import Path
@@ -16,7 +17,9 @@ KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tec
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# registers the kit's PCell library SG13_dev
+importlib.import_module("sg13g2_pycell_lib")
 
 # ------------------------------------------------------------------------------
 # Cells: file name, PCell, parameters
@@ -28,6 +31,18 @@ CELLS = [
     ("pmosHV_w10_l20", "pmosHV", {"w": "10u", "l": "20u"}),
     ("ptap1", "ptap1", {"w": "1u", "l": "1u"}),
     ("ntap1", "ntap1", {"w": "1u", "l": "1u"}),
+    ("pmos_w10_l4", "pmos", {"w": "10u", "l": "4u", "ng": "1"}),
+    ("nmos_w4_l16", "nmos", {"w": "4u", "l": "16u", "ng": "1"}),
+    ("nmos_w36_l8_ng9", "nmos", {"w": "36u", "l": "8u", "ng": "9"}),
+    ("nmos_w0p5_l10", "nmos", {"w": "0.5u", "l": "10u", "ng": "1"}),
+    ("nmosHV_w5p6_l1", "nmosHV", {"w": "5.6u", "l": "1u", "ng": "1"}),
+    ("nmosHV_w0p64_l1", "nmosHV", {"w": "0.64u", "l": "1u", "ng": "1"}),
+    ("pmosHV_w11_l5", "pmosHV", {"w": "11u", "l": "5u", "ng": "1"}),
+    ("pmosHV_w5_l20", "pmosHV", {"w": "5u", "l": "20u", "ng": "1"}),
+    ("pmosHV_w20_l20", "pmosHV", {"w": "20u", "l": "20u", "ng": "1"}),
+    ("rhigh_w0p5_l34", "rhigh", {"w": "0.5u", "l": "34u", "b": "0"}),
+    ("rhigh_w0p5_l24", "rhigh", {"w": "0.5u", "l": "24u", "b": "0"}),
+    ("cmim_w39p1", "cmim", {"w": "39.1u", "l": "39.1u"}),
 ]
 
 

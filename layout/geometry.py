@@ -76,8 +76,9 @@ class Canvas:
     def place(self, device, x, y):
         self.cell.add(gdstk.Reference(device, (x, y)))
 
-    def label(self, name, x0, y0, x1, y1):
-        self.rect(METAL4_PIN, x0, y0, x1, y1)
+    def label(self, name, x0, y0, x1, y1, pin=True):
+        if pin:
+            self.rect(METAL4_PIN, x0, y0, x1, y1)
         self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL4_TEXT[0],
                                   texttype=METAL4_TEXT[1]))
 
@@ -131,3 +132,23 @@ def centroid_grid(counts, rows, cols):
         grid[r][c] = net
         grid[rows - 1 - r][cols - 1 - c] = net
     return grid
+
+
+class LabelledTracks(Tracks):
+    """Tracks with a riser for every net, each named, with pins on the ports only."""
+
+    def finish(self, x_left, net_order, ports=()):
+        nets = [n for n in net_order if any(key[0] == n for key in self.reach)]
+        unknown = {key[0] for key in self.reach} - set(nets)
+        if unknown:
+            raise SystemExit(f"no riser for tracks of {sorted(unknown)}")
+        for index, net in enumerate(nets):
+            x = x_left - index * RISER_PITCH
+            runs = [(y, width, x_right) for (name, y, width), x_right in self.reach.items() if name == net]
+            low = min(y for y, _, _ in runs) - 0.5
+            high = max(y for y, _, _ in runs) + 0.5
+            self.canvas.rect(METAL4, x - RISER / 2, low, x + RISER / 2, high)
+            for y, width, x_right in runs:
+                self.canvas.rect(METAL3, x - RISER / 2, y - width / 2, x_right, y + width / 2)
+                self.canvas.via(VIA3, x, y)
+            self.canvas.label(net, x - RISER / 2, high - 1.0, x + RISER / 2, high, pin=net in ports)

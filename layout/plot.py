@@ -27,6 +27,8 @@ LAYERS = [
     ((10, 0), "Metal2", "#c0a030"),
     ((30, 0), "Metal3", "#a040a0"),
     ((50, 0), "Metal4", "#40a0a0"),
+    ((67, 0), "Metal5", "#a0a0a0"),
+    ((36, 0), "MIM", "#e08040"),
 ]
 
 
@@ -48,7 +50,7 @@ def draw(gds, png):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um", pad=16)
-    axes.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), fontsize=6, ncol=8, frameon=False)
+    axes.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), fontsize=6, ncol=10, frameon=False)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)

@@ -17,14 +17,15 @@ XMT   tail  pbias ntail vdda sg13_hv_pmos w=20u  l=20u as=8p    ad=8p    ps=40.8
 
 * pair in its own n-well, bulk at the common source
 * gm/ID 27, weak inversion for Vbe headroom, 80 um^2 for offset
-XM1   nd    inn   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
-XM2   n1    inp   tail  tail sg13_lv_pmos w=20u  l=4u  as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+XM1   nd    inn   tail  tail sg13_lv_pmos w=20u  l=4u  ng=2 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+XM2   n1    inp   tail  tail sg13_lv_pmos w=20u  l=4u  ng=2 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
 
 * load, gm/ID 21. Its offset led the loop's current error (0.71 mV at the
 * input at 4u/8u against 0.37 mV for the pair), so it has four times that area
-* at the same W/L, which halves its share.
-XM3   nd    nd    vss   vss  sg13_lv_nmos w=8u   l=16u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XM4   n1    nd    vss   vss  sg13_lv_nmos w=8u   l=16u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* at the same W/L, which halves its share. Two 4 um fingers, the width of
+* XM5's, so that XM5 copies it by W/L in weak inversion.
+XM3   nd    nd    vss   vss  sg13_lv_nmos w=8u   l=16u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM4   n1    nd    vss   vss  sg13_lv_nmos w=8u   l=16u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -64,17 +65,4 @@ XCC   nz    n1    cap_cmim w=39.1u l=39.1u
 * zero on the output pole, (CL + Cc) / (gm2 Cc) with the larger Cc
 XRZ   out   nz    vss  rhigh w=0.5u l=24u
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-
-Cw_tail tail vss 5f
-Cw_ntail ntail vss 2f
-Cw_nd   nd   vss 5f
-Cw_n1   n1   vss 8f
-Cw_nc   nc   vss 3f
-Cw_ncg  ncg  vss 3f
-Cw_nb   nb   vss 2f
-Cw_nz   nz   vss 3f
-Cw_out  out  vss 10f
 .ends kw_opamp
