@@ -7,14 +7,15 @@ kilnwatch drawn core
 
 kw_bjt_array and kw_mirror are drawn by ``layout/draw.py`` from the kit's
 device cells, which ``layout/cells.py`` writes one PCell at a time (npn13G2
-with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). kw_opamp is drawn the same
-way by a module of its own (section 6). The script reads the device
-list of each block from its netlist in ``spice/``, so a change of count or
-connection there is drawn by ``make layout`` and then checked by LVS. No
-device geometry is drawn by hand. Every device terminal is strapped up to
-horizontal Metal3 tracks, one track per net over each row, and the tracks of
-a net are joined by one Metal4 riser at the left edge. Each port is labelled
-on its riser in the top cell. GDS and extraction output stay in ``build/``.
+with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). kw_opamp and kw_trim_dac
+are drawn the same way, each by a module of its own (sections 6 and 7). The
+script reads the device list of each block from its netlist in ``spice/``,
+so a change of count or connection there is drawn by ``make layout`` and
+then checked by LVS. No device geometry is drawn by hand. Every device
+terminal is strapped up to horizontal Metal3 tracks, one track per net over
+each row, and the tracks of a net are joined by one Metal4 riser at the left
+edge. Each port is labelled on its riser in the top cell. GDS and
+extraction output stay in ``build/``.
 
 2. BJT array
 ============
@@ -200,3 +201,156 @@ schematic (``signoff sim signoff/kw_opamp.toml opamp_block --corner typical
 moves neither figure. The front end's configuration lists the drawn
 op-amp, but it is simulated from its layout only once kw_bias, which
 instantiates it, no longer holds it.
+
+7. Trim DAC
+===========
+
+7.1 Floorplan
+-------------
+
+kw_trim_dac is drawn by ``layout/trim_dac.py`` from kit PCells (pmosHV
+2/6 um, 3.36/20 um and 3.64/20 um, rhigh 0.5/267.5 um and the npn13G2
+Nx = 1 cell of the BJT array), and its npn13G2 are placed and strapped by
+the BJT array's own helper. The script stops if a device in the netlist
+changes model, size or bulk, or if the counts leave no symmetric placement.
+The devices sit in three bands, listed below from the bottom up.
+
+=====  =========================================================================
+Band   Contents
+=====  =========================================================================
+1      XR1 to XR8 side by side along x at a 2 um pitch, a dummy segment below
+       and above them, joined end to end on Metal1
+2      XQ and XO in a 2 x 4 block inside a ring of 16 dummies, a ptap1 at each
+       row end, and XP1 and XPA abutted to the right of the ring
+3      the steering units, two rows of 31 with a dummy at each row end
+=====  =========================================================================
+
+In the npn block XQ and XO alternate along each row, and the second row is
+the first turned about the block centre (Q O Q O over O Q O Q), so both sets
+have their centroid at the centre. XO is the only instance whose collector
+differs from its base and emitter, and the helper takes its collector up a
+Metal2 strap of its own on the left of the cell. The dummy segments have
+both ends and the body at vss. The kit's rhigh PCell draws the nSD and
+EXTBlock layers itself, and LVS reads each dummy as an rhigh of its own on
+vss, so the kit allows the dummy segments cleanly.
+
+The units of each weight are split in two halves, placed point-symmetric
+about the centre of the two rows, so that the up and down halves of every
+bit have their centroid at the centre. Bit 0 has one unit a side, so XU0 and
+XD0 take the two centre places. The order is given below, upper row first,
+with x for a dummy, U and D for the up and down sides and the bit number.
+
+::
+
+    x D4 U4 D3 U3 D4 U4 D2 U2 D4 U4 D3 U3 D4 U4 D1 D0 U1 D4 U4 D3 U3 D4 U4 D2 D4 U4 U2 D3 U3 D4 U4 x
+    x U4 D4 U3 D3 U2 U4 D4 D2 U4 D4 U3 D3 U4 D4 U1 U0 D1 U4 D4 U3 D3 U4 D4 U2 D2 U4 D4 U3 D3 U4 D4 x
+
+The units abut, so their wells and thick-oxide regions merge, and an n+ tie
+along the bottom of each row, joined to the dummies' sources, holds the well
+at vdda. Each row has 14 tracks above it (vdda, source, trim_up, trim_down
+and the ten gate lines). Every net with a riser is named on it, with a pin
+on the 15 ports only, so nq and source keep their names in the extracted
+netlist. No testbench probes nr1 to nr7, so they carry no label and the
+extraction names them by position. The block measures 296 x 85 um, of which
+LVS counts 25,262 um². The resistors set the width, and the npn block with
+the source pair fills only the left 95 um of band 2.
+
+.. image:: plots/kw_trim_dac.png
+
+7.2 Extracted devices
+---------------------
+
+Before any figure was read from the extracted block, its devices were
+compared with the schematic's in the netlist that ``signoff run
+signoff/kw_trim_dac.toml`` writes (``build/signoff/kw_trim_dac/netlists``).
+The comparison is given below.
+
+==============  ===============================  ===================================
+Devices         Schematic                        Extracted
+==============  ===============================  ===================================
+XU0 to XU4_16   31 hv 2/6 um units on trim_up    31 hv 2/6 um, 1, 2, 4, 8, 16 a bit
+XD0 to XD4_16   31 hv 2/6 um units on trim_down  31 hv 2/6 um, 1, 2, 4, 8, 16 a bit
+XDS1 to XDS4    hv 2/6 um, all at vdda           4 hv 2/6 um, all at vdda
+XP1, XPA        hv 3.36/20 um, 3.64/20 um        hv 3.36/20 um, 3.64/20 um
+XQ1 to XQ4      npn13G2 Nx = 1 on nq, nq, vss    4 npn13G2 Nx = 1 on nq, nq, vss
+XO1 to XO4      npn13G2 Nx = 1 on source, nq     4 npn13G2 Nx = 1 on source, nq, vss
+XQD1 to XQD16   npn13G2 Nx = 1 on vss            16 npn13G2 Nx = 1 on vss
+XR1 to XR8      rhigh 0.5/267.5 um, nq to vss    8 rhigh 0.5/267.5 um, nq to vss
+XRD1, XRD2      rhigh 0.5/267.5 um on vss        2 rhigh 0.5/267.5 um on vss
+==============  ===============================  ===================================
+
+The 102 schematic devices give 102 extracted ones with the same nets and
+sizes. No npn13G2 are joined. XQ and XO are four emitters each on three nets
+of their own and the dummies are sixteen, and none of these counts equals an
+Nx in use (1 and 8), so every instance keeps its own mismatch draw. Magic
+gives the diffusion of the n+ ties and of the dummies' sources, all on vdda,
+to one dummy as its source area (292 um²), a junction at zero bias, and none
+to the other three. Besides the devices, the extracted
+netlist holds ten floating nodes, Magic's resistor layer under the segment
+bodies, which carry only capacitance (30 fF each to vss). Magic extracts
+1,297 fF of wiring capacitance.
+
+7.3 Checks
+----------
+
+The trim DAC has its own configuration of kind analog
+(``signoff/kw_trim_dac.toml``) with the kit's DRC deck, LVS and one row,
+trim_dnl, on the trim_dac_block testbench. That testbench biases pbias from
+one diode-connected mirror unit at 0.5 uA, holds trim_up and trim_down at
+0.3 V, the gate level of the comparator's load, and sweeps the code from
+−16 to 15 in one DC sweep. The LSB is the mean step of the differential
+current over the 31 steps, and the row takes the worst step's departure from
+it, in LSB, over 20 mismatch samples at each corner. The SAR search ends
+within one code of the offset only while every step stays within half an
+LSB of the mean, so the row asks for at most 0.5 LSB.
+
+``signoff run signoff/kw_trim_dac.toml`` on 2026-12-24, on the sources of the
+commit that brings this section, ended SIGNOFF PASS with zero DRC errors and
+LVS matched (102 devices and 15 ports). Its figures from the extracted
+layout are listed below, each at the corner's own temperature, with the
+worst step of the schematic beside them (``signoff sim
+signoff/kw_trim_dac.toml trim_dac_block --corner typical,slow_cold,fast_hot
+--schematic``, same date).
+
+===========  ==============  ==============  ====================
+Corner       Worst DNL       Schematic       LSB, 20 samples
+===========  ==============  ==============  ====================
+typical      0.316 LSB       0.305 LSB       5.22 to 7.45 nA
+slow_cold    0.375 LSB       0.369 LSB       7.47 to 8.96 nA
+fast_hot     0.254 LSB       0.238 LSB       3.39 to 6.21 nA
+===========  ==============  ==============  ====================
+
+The LSB in current follows the rhigh corner. In the comparator the pair's
+gm follows the resistor of kw_bias, so the step in voltage moves only with
+the ratio of the two (failure note 3.7).
+
+7.4 Comparator testbench with the drawn DAC
+-------------------------------------------
+
+The front end's configuration lists the drawn DAC, so the comparator
+testbench now simulates its extracted netlist. The table below compares
+``signoff sim signoff/kilnwatch.toml comparator --corner typical -j 1`` (20
+mismatch samples) on 2026-12-24 on the sources of the commit that brings
+this section with the same command on its parent commit (e401f6d), where the DAC was
+still simulated from its schematic with one multi-finger device a weight.
+
+=================================  ==================  ==================
+Figure, typical, 20 samples        Schematic DAC       Drawn DAC
+=================================  ==================  ==================
+offset after trim, worst           0.911 mV            1.037 mV
+offset after trim, mean, σ         0.467, 0.256 mV     0.552, 0.314 mV
+offset before trim, range          0.606 to 4.113 mV   0.588 to 4.038 mV
+offset before trim, mean, σ        2.050, 1.011 mV     2.078, 1.003 mV
+=================================  ==================  ==================
+
+Every run converged with no operating point by transient fallback. The
+drawn DAC draws a mismatch for each of its 62 units and for its source
+devices under their extracted names, so each sample's offset before trim
+moves by −0.18 to +0.28 mV, through the one-unit imbalance that the DAC
+carries at code 0. The worst sample after trim is the same sample in both
+runs (sample 10). Its search ends at code 0 in both, so its residual is its
+offset before trim, which moved from 0.911 to 1.037 mV. The residual after
+a SAR search is spread over about one LSB by where each offset falls on the
+code grid, and the mean moved by about 1.5 standard errors of a 20-sample mean,
+so no figure moved beyond the spread of a new mismatch draw. The row
+comparator_offset asks for at most 2.5 mV.

@@ -43,6 +43,10 @@ CELLS = [
     ("rhigh_w0p5_l34", "rhigh", {"w": "0.5u", "l": "34u", "b": "0"}),
     ("rhigh_w0p5_l24", "rhigh", {"w": "0.5u", "l": "24u", "b": "0"}),
     ("cmim_w39p1", "cmim", {"w": "39.1u", "l": "39.1u"}),
+    ("pmosHV_w2_l6", "pmosHV", {"w": "2u", "l": "6u", "ng": "1"}),
+    ("pmosHV_w3p36_l20", "pmosHV", {"w": "3.36u", "l": "20u", "ng": "1"}),
+    ("pmosHV_w3p64_l20", "pmosHV", {"w": "3.64u", "l": "20u", "ng": "1"}),
+    ("rhigh_w0p5_l267p5", "rhigh", {"w": "0.5u", "l": "267.5u", "b": "0"}),
 ]
 
 

@@ -23,7 +23,7 @@ from geometry import (ACTIV, CONT, EMITTER_TRACK, GATPOLY, METAL1, METAL2, NWELL
                       VIA1, VIA2, Canvas, Tracks, centroid_grid, instances)
 
 # Modules of the other drawn blocks, each with draw(cells)
-BLOCK_MODULES = ["opamp"]
+BLOCK_MODULES = ["opamp", "trim_dac"]
 
 # ------------------------------------------------------------------------------
 # npn13G2 cell geometry, from the PCell (origin at the first emitter)
@@ -70,9 +70,16 @@ def npn(canvas, tracks, device, nx, x, y, collector, base, emitter, track_of):
     canvas.via(VIA1, strap_x, y + sum(NPN_BASE_Y) / 2)
     canvas.rect(METAL2, strap_x0, y + STRAP_SPAN[0], strap_x0 + 0.3, y + STRAP_SPAN[1])
 
-    # collector to base (diode), to emitter (saturated unit) or to both (dummy)
+    # collector to base (diode), to emitter (saturated unit), to both (dummy)
+    # or to a strap of its own left of the cell
     if collector not in (base, emitter):
-        raise SystemExit(f"no strap for collector {collector}")
+        own_x0 = x - 0.925 - 0.75
+        canvas.rect(METAL1, own_x0, y + c0, x - 0.825, y + c1)
+        canvas.via(VIA1, own_x0 + 0.15, y + (c0 + c1) / 2)
+        canvas.rect(METAL2, own_x0, y + STRAP_SPAN[0], own_x0 + 0.3, y + STRAP_SPAN[1])
+        track_y, width = track_of[collector]
+        canvas.via(VIA2, own_x0 + 0.15, y + track_y)
+        tracks.add(collector, y + track_y, width, own_x0 + 0.45)
     if collector == base:
         canvas.rect(METAL1, collector_end - 0.1, y + c0, strap_x0 + 0.3, y + c1)
         canvas.via(VIA1, strap_x, y + (c0 + c1) / 2)

@@ -32,6 +32,25 @@ XO2   source nq vss vss npn13G2 Nx=1
 XO3   source nq vss vss npn13G2 Nx=1
 XO4   source nq vss vss npn13G2 Nx=1
 
+* ring of dummies round the 2 x 4 block of XQ and XO; 16, never a count
+* that equals an Nx in use, so that extraction keeps them apart
+XQD1   vss    vss vss vss npn13G2 Nx=1
+XQD2   vss    vss vss vss npn13G2 Nx=1
+XQD3   vss    vss vss vss npn13G2 Nx=1
+XQD4   vss    vss vss vss npn13G2 Nx=1
+XQD5   vss    vss vss vss npn13G2 Nx=1
+XQD6   vss    vss vss vss npn13G2 Nx=1
+XQD7   vss    vss vss vss npn13G2 Nx=1
+XQD8   vss    vss vss vss npn13G2 Nx=1
+XQD9   vss    vss vss vss npn13G2 Nx=1
+XQD10  vss    vss vss vss npn13G2 Nx=1
+XQD11  vss    vss vss vss npn13G2 Nx=1
+XQD12  vss    vss vss vss npn13G2 Nx=1
+XQD13  vss    vss vss vss npn13G2 Nx=1
+XQD14  vss    vss vss vss npn13G2 Nx=1
+XQD15  vss    vss vss vss npn13G2 Nx=1
+XQD16  vss    vss vss vss npn13G2 Nx=1
+
 * 6.3 MOhm of rhigh, 89 nA of Vbe/R at 27 C, about 1 mV a code with Ip
 XR1   nq     nr1 vss rhigh w=0.5u l=267.5u
 XR2   nr1    nr2 vss rhigh w=0.5u l=267.5u
@@ -41,29 +60,89 @@ XR5   nr4    nr5 vss rhigh w=0.5u l=267.5u
 XR6   nr5    nr6 vss rhigh w=0.5u l=267.5u
 XR7   nr6    nr7 vss rhigh w=0.5u l=267.5u
 XR8   nr7    vss vss rhigh w=0.5u l=267.5u
+* end dummies of the side-by-side segments
+XRD1  vss    vss vss rhigh w=0.5u l=267.5u
+XRD2  vss    vss vss rhigh w=0.5u l=267.5u
 
 * ------------------------------------------------------------------------------
 * Steering pairs
 * ------------------------------------------------------------------------------
-* The on switches split the source current in the ratio of their finger
-* counts. Fingers of 2u x 6u keep a unit within about 3 % (weak inversion).
-* Equal fingers avoid the narrow-width error of scaled W.
-XU0   trim_up   t0_n source vdda sg13_hv_pmos w=2u  l=6u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XD0   trim_down t0   source vdda sg13_hv_pmos w=2u  l=6u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XU1   trim_up   t1_n source vdda sg13_hv_pmos w=4u  l=6u ng=2  as=1.36p  ad=1.36p  ps=9.36u  pd=9.36u
-XD1   trim_down t1   source vdda sg13_hv_pmos w=4u  l=6u ng=2  as=1.36p  ad=1.36p  ps=9.36u  pd=9.36u
-XU2   trim_up   t2_n source vdda sg13_hv_pmos w=8u  l=6u ng=4  as=2.72p  ad=2.72p  ps=18.72u pd=18.72u
-XD2   trim_down t2   source vdda sg13_hv_pmos w=8u  l=6u ng=4  as=2.72p  ad=2.72p  ps=18.72u pd=18.72u
-XU3   trim_up   t3_n source vdda sg13_hv_pmos w=16u l=6u ng=8  as=5.44p  ad=5.44p  ps=37.44u pd=37.44u
-XD3   trim_down t3   source vdda sg13_hv_pmos w=16u l=6u ng=8  as=5.44p  ad=5.44p  ps=37.44u pd=37.44u
-XU4   trim_up   t4   source vdda sg13_hv_pmos w=32u l=6u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
-XD4   trim_down t4_n source vdda sg13_hv_pmos w=32u l=6u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+* The on switches split the source current in the ratio of their unit counts.
+* Units of 2u x 6u keep a unit within about 3 % (weak inversion). Bit k is
+* 2^k separate units, so each unit draws its own mismatch and the layout
+* interleaves the two halves of a weight about the array centre.
+* bit 0, 1 unit a side
+XU0     trim_up   t0_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD0     trim_down t0   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bit 1, 2 units a side
+XU1_1   trim_up   t1_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU1_2   trim_up   t1_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD1_1   trim_down t1   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD1_2   trim_down t1   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bit 2, 4 units a side
+XU2_1   trim_up   t2_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_2   trim_up   t2_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_3   trim_up   t2_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_4   trim_up   t2_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2_1   trim_down t2   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2_2   trim_down t2   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2_3   trim_down t2   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2_4   trim_down t2   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bit 3, 8 units a side
+XU3_1   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_2   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_3   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_4   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_5   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_6   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_7   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_8   trim_up   t3_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_1   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_2   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_3   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_4   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_5   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_6   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_7   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3_8   trim_down t3   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bit 4, 16 units a side, sign bit steered the other way round
+XU4_1   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_2   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_3   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_4   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_5   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_6   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_7   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_8   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_9   trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_10  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_11  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_12  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_13  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_14  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_15  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_16  trim_up   t4   source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_1   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_2   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_3   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_4   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_5   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_6   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_7   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_8   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_9   trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_10  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_11  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_12  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_13  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_14  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_15  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4_16  trim_down t4_n source vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-Cw_source  source    vss 8f
-Cw_nq      nq        vss 10f
-Cw_up      trim_up   vss 6f
-Cw_down    trim_down vss 6f
+* end dummies of the switch array, every terminal at vdda
+XDS1    vdda      vdda vdda   vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDS2    vdda      vdda vdda   vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDS3    vdda      vdda vdda   vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDS4    vdda      vdda vdda   vdda sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 .ends kw_trim_dac

@@ -57,7 +57,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | kw_level_up, kw_level_down | spice/kw_level_*.spice | vddd to vdda and back |
 | kw_core, kw_range, kw_top | spice/ | parents that only connect leaves |
 | kw_ctrl | rtl/kw_ctrl.sv, spice/kw_ctrl.spice | controller in SystemVerilog, run in ngspice through d_cosim |
-| layout | layout/cells.py, layout/draw.py | kit device cells, then the drawn kw_bjt_array and kw_mirror |
+| layout | layout/cells.py, layout/draw.py, layout/opamp.py, layout/trim_dac.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp and kw_trim_dac |
 
 ## 2. Results
 
@@ -245,5 +245,5 @@ comparator run passed the 30-minute time-out.
 | doc/design_review.rst | the plan's review findings, fixes and the runs that cover them |
 | doc/failures.rst | every design failure met, with its cause and fix |
 | doc/attempts/ | the three recorded attempts on the temperature error at the crossed corners |
-| doc/layout.rst | the drawn BJT array and mirror bank |
+| doc/layout.rst | the drawn BJT array, mirror bank, op-amp and trim DAC |
 | doc/crossings.rst | runs at corners outside the locked set |
