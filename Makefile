@@ -6,6 +6,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/kilnwatch.toml
 DRAWN   := $(wildcard signoff/kw_*.toml)
+DRAWN_GDS := $(patsubst signoff/%.toml,build/gds/%.gds,$(DRAWN))
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
@@ -31,12 +32,12 @@ build/kw_ctrl_cosim: $(RTL)
 benches: build/startup_lv_check.inc
 
 # drawn blocks: kit device cells, then the placed and strapped top cells
-layout: build/gds/kw_bjt_array.gds
+layout: $(DRAWN_GDS)
 
 build/layout/cells/npn13G2_nx1.gds: layout/cells.py
 	$(KLAYOUT_PYTHON) layout/cells.py build/layout/cells
 
-build/gds/kw_bjt_array.gds: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.py)) build/layout/cells/npn13G2_nx1.gds $(SPICE)
+$(DRAWN_GDS) &: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.py)) build/layout/cells/npn13G2_nx1.gds $(SPICE)
 	$(PYTHON) layout/draw.py build/layout/cells build/gds
 
 build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)

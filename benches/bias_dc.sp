@@ -5,6 +5,7 @@ kilnwatch bias operating point from the dead state
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include pbias_load.inc
 
@@ -14,7 +15,7 @@ kilnwatch bias operating point from the dead state
 
 vsup   vsrc 0 {vdd}
 rsup   vsrc vdda 10
-xbias  ia ibb pbias vdda 0 kw_bias
+xbias  ia ibb pbias vdda 0 kw_ptat
 xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
@@ -57,7 +58,7 @@ save all
 
 op
 let i_ua   = vsense#branch * 1e6
-let vr     = v(ibb) - v(xbias.nqb)
+let vr     = v(ibb) - v(xbias.xleaf.nqb)
 let tk     = v(tcel) + 273.15
 let nf     = 1.018 * (1 + 1.5e-4 * (v(tcel) - 27))
 let vptat  = nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24)

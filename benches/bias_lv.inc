@@ -2,7 +2,7 @@
 * bias_lv.inc  --  largest terminal voltage of the bias op-amp's lv devices
 * ==============================================================================
 
-* control fragment: xbias is kw_bias with inputs on ia and ibb
+* control fragment: xbias is kw_ptat with inputs on ia and ibb
 let lv_max_v = 0
 let lv_pair = vecmax(abs(v(xbias.xamp.tail) - v(xbias.xamp.nd)))
 if lv_pair gt lv_max_v

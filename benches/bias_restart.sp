@@ -5,6 +5,7 @@ kilnwatch bias restart after a supply dip
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include pbias_load.inc
 
@@ -23,14 +24,14 @@ rsup   vsrc vdda 10
 * Blocks, generator branch current through vsense
 * ------------------------------------------------------------------------------
 
-xbias  ia ibb pbias vdda 0 kw_bias
+xbias  ia ibb pbias vdda 0 kw_ptat
 xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
 btemp  tcel 0 v=temper
 
 .control
-save vsense#branch vdda tcel ibb xbias.nqb
+save vsense#branch vdda tcel ibb xbias.xleaf.nqb
 tran 20n 400u 0 100n
 
 * The current before the dip is the reference; the supply is back at t_back.

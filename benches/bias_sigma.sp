@@ -5,6 +5,7 @@ kilnwatch bias current under mismatch
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include pbias_load.inc
 
@@ -14,7 +15,7 @@ kilnwatch bias current under mismatch
 
 vsup   vsrc 0 {vdd}
 rsup   vsrc vdda 10
-xbias  ia ibb pbias vdda 0 kw_bias
+xbias  ia ibb pbias vdda 0 kw_ptat
 xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
@@ -40,7 +41,7 @@ cdcref dcok 0 1n
 .option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12
 
 .control
-save vsense#branch ibb xbias.nqb tcel dcok
+save vsense#branch ibb xbias.xleaf.nqb tcel dcok
 op
 .include bias_sigma_end.inc
 .endc

@@ -2,13 +2,13 @@
 * bias_sigma_end.inc  --  PTAT branch current, printed only on the PTAT point
 * ==============================================================================
 
-* control fragment after an op: xbias is kw_bias with its R input on ibb and
+* control fragment after an op: xbias is kw_ptat with its R input on ibb and
 * its current through vsense, tcel follows the temperature, dcok is charged
 * only by a true DC solution. Qa runs at three times Qb's current with 16:128
 * instances, so the loop holds nf(T)*VT*ln 24 across R.
 let tk         = v(tcel) + 273.15
 let nf         = 1.018 * (1 + 1.5e-4 * (v(tcel) - 27))
-let vr         = v(ibb) - v(xbias.nqb)
+let vr         = v(ibb) - v(xbias.xleaf.nqb)
 let ptat_ratio = vr / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24))
 let i_branch   = vsense#branch * 1e6
 let dc_ok      = v(dcok)

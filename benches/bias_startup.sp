@@ -5,6 +5,7 @@ kilnwatch bias start-up from a supply ramp
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include pbias_load.inc
 
@@ -19,14 +20,14 @@ rsup   vsrc vdda 10
 * Blocks, generator branch current through vsense
 * ------------------------------------------------------------------------------
 
-xbias  ia ibb pbias vdda 0 kw_bias
+xbias  ia ibb pbias vdda 0 kw_ptat
 xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
 btemp  tcel 0 v=temper
 
 .control
-save vsense#branch vdda pbias ia ibb tcel xbias.nqb xbias.xamp.tail xbias.xamp.nd xbias.xamp.n1 xbias.xamp.nc xbias.xamp.nb
+save vsense#branch vdda pbias ia ibb tcel xbias.xleaf.nqb xbias.xamp.tail xbias.xamp.nd xbias.xamp.n1 xbias.xamp.nc xbias.xamp.nb
 tran 20n 200u 0 100n
 
 * settled once the current stays within 1 % of its value at the end

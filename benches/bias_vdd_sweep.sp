@@ -5,6 +5,7 @@ kilnwatch bias current over a slow supply sweep up and down
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include pbias_load.inc
 
@@ -25,7 +26,7 @@ rsup   vsrc vdda 10
 * Blocks, generator branch current through vsense
 * ------------------------------------------------------------------------------
 
-xbias  ia ibb pbias vdda 0 kw_bias
+xbias  ia ibb pbias vdda 0 kw_ptat
 xmir   pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xload  pbias iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda pbias_load
 vsense ib ibb 0
@@ -33,7 +34,7 @@ vsense ib ibb 0
 .control
 save vsense#branch vdda
 * At a 20 us largest step the 125 C corners stopped with "timestep too small"
-* at xbias.xqa1 near 0.5 V on the way up; 5 us passes them.
+* at xbias.xleaf.xqa1 near 0.5 V on the way up; 5 us passes them.
 tran 1u 42m 0 5u
 
 * the current at the same supply on the way up and on the way down

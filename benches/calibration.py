@@ -61,12 +61,12 @@ def parents(folder):
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
     texts = []
-    for name in ("kw_core", "kw_range", "kw_ctrl", "kw_top"):
+    for name in ("kw_ptat", "kw_core", "kw_range", "kw_ctrl", "kw_top"):
         text = (SPICE / f"{name}.spice").read_text()
         text = re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
         text = re.sub(r'sim_args=\["\$ROOT/build/kw_ctrl_cosim"\]', 'sim_args=["./kw_ctrl_cosim"]', text)
         texts.append(text)
-    if 'sim_args=["./kw_ctrl_cosim"]' not in texts[2]:
+    if 'sim_args=["./kw_ctrl_cosim"]' not in texts[3]:
         raise BenchError("kw_ctrl.spice no longer names $ROOT/build/kw_ctrl_cosim")
     return "\n".join(texts)
 

@@ -4,6 +4,7 @@ kilnwatch core_match: dVbe averaged over the three rotation phases
 * ==============================================================================
 
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include ../spice/kw_bjt_array.spice
 .include ../spice/kw_comp_switch.spice
@@ -15,7 +16,7 @@ kilnwatch core_match: dVbe averaged over the three rotation phases
 * Bias, mirror, core and loads
 * ------------------------------------------------------------------------------
 * All compensation units on, the phase stepped from the control block
-Xbias    ia ib pbias vdda 0 kw_bias
+Xbias    ia ib pbias vdda 0 kw_ptat
 Xmirror  pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 Xcore    iq0 iu0 iu1 iu2 iu3 iu4 en4 en5 en6 ph0 ph1 ph2 ph0_n ph1_n ph2_n
 +        vbe vbe1 vbe2 vdda 0 kw_core

@@ -4,6 +4,7 @@ kilnwatch dem_settle: dVbe settling after dem_step edges
 * ==============================================================================
 
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include ../spice/kw_bjt_array.spice
 .include ../spice/kw_comp_switch.spice
@@ -75,7 +76,7 @@ Xup_ph0  ph0_l ph0 ph0_n vddd vdda 0 kw_level_up
 * Bias, mirror and core
 * ------------------------------------------------------------------------------
 * All six compensation units on
-Xbias    ia ib pbias vdda 0 kw_bias
+Xbias    ia ib pbias vdda 0 kw_ptat
 Xmirror  pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 Xcore    iq0 iu0 iu1 iu2 iu3 iu4 en4 en5 en6 ph0 ph1 ph2 ph0_n ph1_n ph2_n
 +        vbe vbe1 vbe2 vdda 0 kw_core

@@ -55,7 +55,7 @@ SETTINGS = tuple(SEQUENCE)
 GROUP_START = {"en4": 40e-6, "en5": 85e-6, "en6": 130e-6}
 
 PROBES = ("v(tcel)", "v(vbe)", "v(vbe1)", "v(vbe2)", "i(vq0)", "i(vt4)", "i(vt5)", "i(vt6)",
-          "v(tie4)", "v(tie5)", "v(tie6)", "v(ib)", "v(xbias.nqb)")
+          "v(tie4)", "v(tie5)", "v(tie6)", "v(ib)", "v(xbias.xleaf.nqb)")
 
 FAILURE  = re.compile(r"^.*(\berror\b|timestep too small|aborted).*$", re.M | re.I)
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -104,10 +104,11 @@ def deck(header, netlist, full):
         "kilnwatch model: core operating points",
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT / 'spice/kw_ptat.spice'}",
         "",
         "* kw_core is built here from its leaves, so that Q0's unit current and",
         "* each group of compensation units is read through its own ammeter.",
-        "xbias    ia ib pbias vdda 0 kw_bias",
+        "xbias    ia ib pbias vdda 0 kw_ptat",
         "xmirror  pbias ia ib iq0m iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror",
         "vq0      iq0m iq0 0",
         "xarray   iq0 g0 g1 g2 tie4 tie5 tie6 0 kw_bjt_array",
@@ -193,7 +194,7 @@ def readings(columns, temp, settings):
         values = {probe: value_at(columns, probe, read) for probe in PROBES}
         # With no units in, the floating tie nodes charge slowly at 125 C.
         # Q0's Vbe with no units is used at 27 C alone, so it is judged there.
-        outputs = ("v(vbe)", "v(vbe1)", "v(vbe2)", "v(ib)", "v(xbias.nqb)")
+        outputs = ("v(vbe)", "v(vbe1)", "v(vbe2)", "v(ib)", "v(xbias.xleaf.nqb)")
         if setting == "off" and temp != NOM:
             outputs = outputs[1:]
         for output in outputs:

@@ -4,6 +4,7 @@ kilnwatch function: dVbe of the core at its operating point
 * ==============================================================================
 
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include ../spice/kw_bjt_array.spice
 .include ../spice/kw_comp_switch.spice
@@ -15,7 +16,7 @@ kilnwatch function: dVbe of the core at its operating point
 * Bias, mirror, core and loads
 * ------------------------------------------------------------------------------
 * Phase 0, all six compensation units on
-Xbias    ia ib pbias vdda 0 kw_bias
+Xbias    ia ib pbias vdda 0 kw_ptat
 Xmirror  pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 Xcore    iq0 iu0 iu1 iu2 iu3 iu4 en4 en5 en6 ph0 ph1 ph2 ph0_n ph1_n ph2_n
 +        vbe vbe1 vbe2 vdda 0 kw_core

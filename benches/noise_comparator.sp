@@ -44,7 +44,7 @@ xupcal cal_in cal cal_n vddd vdda 0 kw_level_up
 * Bias, comparator and its load
 * ------------------------------------------------------------------------------
 
-xbias   ia ib pbias vdda 0 kw_bias
+xbias   ia ib pbias vdda 0 kw_ptat
 xmirror pbias ia ib unit 0 0 0 0 0 itail 0 vdda kw_mirror
 vunit   unit 0 0
 

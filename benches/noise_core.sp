@@ -5,6 +5,7 @@ kilnwatch noise: output noise of the core at its operating point
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 .include ../spice/kw_bjt_array.spice
 .include ../spice/kw_comp_switch.spice
@@ -42,7 +43,7 @@ Rph2n  ph12_nd ph2_n 1k
 * Bias, mirror, core and loads
 * ------------------------------------------------------------------------------
 
-xbias    ia ibb pbias vdda 0 kw_bias
+xbias    ia ibb pbias vdda 0 kw_ptat
 vsense   ib ibb 0
 xmirror  pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 xcore    iq0 iu0 iu1 iu2 iu3 iu4 en4 en5 en6 ph0 ph1 ph2 ph0_n ph1_n ph2_n
@@ -82,17 +83,17 @@ btemp  tcel 0 v=temper
 .nodeset v(pbias)={ns_pbias}
 .nodeset v(ia)={ns_ia}
 .nodeset v(ibb)={ns_ibb}
-.nodeset v(xbias.nqb)={ns_xbias_nqb}
-.nodeset v(xbias.nr1)={ns_xbias_nr1}
-.nodeset v(xbias.nr2)={ns_xbias_nr2}
-.nodeset v(xbias.nr3)={ns_xbias_nr3}
-.nodeset v(xbias.nrs)={ns_xbias_nrs}
-.nodeset v(xbias.nrh)={ns_xbias_nrh}
-.nodeset v(xbias.sense)={ns_xbias_sense}
-.nodeset v(xbias.kick)={ns_xbias_kick}
-.nodeset v(xbias.ns1)={ns_xbias_ns1}
-.nodeset v(xbias.ns2)={ns_xbias_ns2}
-.nodeset v(xbias.ns3)={ns_xbias_ns3}
+.nodeset v(xbias.xleaf.nqb)={ns_xbias_nqb}
+.nodeset v(xbias.xleaf.nr1)={ns_xbias_nr1}
+.nodeset v(xbias.xleaf.nr2)={ns_xbias_nr2}
+.nodeset v(xbias.xleaf.nr3)={ns_xbias_nr3}
+.nodeset v(xbias.xleaf.nrs)={ns_xbias_nrs}
+.nodeset v(xbias.xleaf.nrh)={ns_xbias_nrh}
+.nodeset v(xbias.xleaf.sense)={ns_xbias_sense}
+.nodeset v(xbias.xleaf.kick)={ns_xbias_kick}
+.nodeset v(xbias.xleaf.ns1)={ns_xbias_ns1}
+.nodeset v(xbias.xleaf.ns2)={ns_xbias_ns2}
+.nodeset v(xbias.xleaf.ns3)={ns_xbias_ns3}
 .nodeset v(xbias.xamp.tail)={ns_xbias_xamp_tail}
 .nodeset v(xbias.xamp.ntail)={ns_xbias_xamp_ntail}
 .nodeset v(xbias.xamp.nd)={ns_xbias_xamp_nd}
@@ -163,37 +164,37 @@ alterparam ns_ia = $seed
 let seed = v(ibb)[last]
 set seed = "$&seed"
 alterparam ns_ibb = $seed
-let seed = v(xbias.nqb)[last]
+let seed = v(xbias.xleaf.nqb)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nqb = $seed
-let seed = v(xbias.nr1)[last]
+let seed = v(xbias.xleaf.nr1)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nr1 = $seed
-let seed = v(xbias.nr2)[last]
+let seed = v(xbias.xleaf.nr2)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nr2 = $seed
-let seed = v(xbias.nr3)[last]
+let seed = v(xbias.xleaf.nr3)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nr3 = $seed
-let seed = v(xbias.nrs)[last]
+let seed = v(xbias.xleaf.nrs)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nrs = $seed
-let seed = v(xbias.nrh)[last]
+let seed = v(xbias.xleaf.nrh)[last]
 set seed = "$&seed"
 alterparam ns_xbias_nrh = $seed
-let seed = v(xbias.sense)[last]
+let seed = v(xbias.xleaf.sense)[last]
 set seed = "$&seed"
 alterparam ns_xbias_sense = $seed
-let seed = v(xbias.kick)[last]
+let seed = v(xbias.xleaf.kick)[last]
 set seed = "$&seed"
 alterparam ns_xbias_kick = $seed
-let seed = v(xbias.ns1)[last]
+let seed = v(xbias.xleaf.ns1)[last]
 set seed = "$&seed"
 alterparam ns_xbias_ns1 = $seed
-let seed = v(xbias.ns2)[last]
+let seed = v(xbias.xleaf.ns2)[last]
 set seed = "$&seed"
 alterparam ns_xbias_ns2 = $seed
-let seed = v(xbias.ns3)[last]
+let seed = v(xbias.xleaf.ns3)[last]
 set seed = "$&seed"
 alterparam ns_xbias_ns3 = $seed
 let seed = v(xbias.xamp.tail)[last]
@@ -279,7 +280,7 @@ set plot_op = $curplot
 * loop and outputs at the operating point
 let tk      = v(tcel) + 273.15
 let nf      = 1.018 * (1 + 1.5e-4 * (v(tcel) - 27))
-let ptat    = (v(ibb) - v(xbias.nqb)) / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24))
+let ptat    = (v(ibb) - v(xbias.xleaf.nqb)) / (nf * 1.380649e-23 * tk / 1.602176634e-19 * ln(24))
 let dc_ok   = v(dcok)
 let i_bias  = vsense#branch * 1e6
 let vbe_mv  = v(vbe) * 1e3

@@ -5,6 +5,7 @@ kilnwatch bias loop phase margin, Tian probe at pbias
 
 .include ../spice/kw_opamp.spice
 .include ../spice/kw_bias.spice
+.include ../spice/kw_ptat.spice
 .include ../spice/kw_mirror.spice
 
 * ------------------------------------------------------------------------------
@@ -12,7 +13,7 @@ kilnwatch bias loop phase margin, Tian probe at pbias
 * ------------------------------------------------------------------------------
 
 vd    vdda 0 {vdd}
-xbias ia ib pbias vdda 0 kw_bias
+xbias ia ib pbias vdda 0 kw_ptat
 xmir  pmir ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 
 * ------------------------------------------------------------------------------
@@ -70,9 +71,18 @@ let margin   = 180 + phase_dg
 meas ac dc_gain_db find gain_db at=10
 meas ac fc_hz when gain_db=0 fall=1
 meas ac margin_deg find margin when gain_db=0 fall=1
+
+* The margin is read from the phase at crossover, which means a margin only
+* while the loop gain is positive at low frequency. With a negative one the
+* op-amp's output conductance has turned negative (the output stage copies
+* the tail current), and no figure is given.
+let t_real = real(tloop)
+meas ac t_low_real find t_real at=10
 if op1.dc_ok gt 0.9
-  let pm_deg = margin_deg
-  print pm_deg
+  if t_low_real gt 0
+    let pm_deg = margin_deg
+    print pm_deg
+  end
 end
 .endc
 .end

@@ -335,3 +335,87 @@ findings and what covers each are listed below.
        compensation-off trimmed figure uses coefficients fitted at typical
        with the compensation off.
      - opamp_phase_margin rows; temp_error_trimmed_off_c
+
+5. Review of the split bias generator
+=====================================
+
+The bias generator was split into a leaf (Qa, Qb, R and the start-up,
+kw_bias) and the op-amp beside it under a parent that only connects
+(kw_ptat), so that both can be drawn and simulated from their extracted
+netlists. One reviewer who had no part in the change was given only the
+specification, the changed plan and the four block netlists, and ran
+schematic decks of its own at seven corners. The flat netlist is the same
+as before the split, so every case found is a property of the circuit or
+of the decks, not of the split. The findings and their state are listed
+below. The state column names the runs of ``signoff sim`` made on
+2026-12-24 with the split and the drawn op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Affects
+     - Fix
+     - State
+   * - 37
+     - A plain ``op`` of the loop with the mirror at −40 °C and 1.98 V
+       fails at ss (every stepping method) and completes at ff only
+       through ngspice's transient fallback, with branch currents that
+       differ from a settled supply ramp (ia:ib = 2.68 against 3.00,
+       31.6 µA against 7.95 µA of supply current).
+     - every bench that takes a current from an operating point
+     - The testbenches start from the dead state with their own gmin steps
+       (``gminfactor=10``) and read a figure only when a 1 s RC charged by
+       a true DC solution is high, so a transient fallback gives no figure
+       and fails the row.
+     - closed: bias_dc and opamp at slow_cold and fast_hot, −40 °C,
+       1.98 V converge by DC (PTAT ratio 1.0021 at both, margin 66.0° and
+       63.9°)
+   * - 38
+     - The leaf's comment said the dead-state point at slow_cold, −40 °C
+       converges with self-heating on. With ngspice's default steps it
+       does not, with self-heating on or off.
+     - a wrong comment
+     - The comment now names the bias_dc testbench's gmin steps, with
+       which it converges (drawn-core notes, section 5).
+     - closed: comment corrected; bias_dc at slow_cold, −40 °C in CI
+   * - 39
+     - With the mirror's other outputs held at a fixed 0.75 V, the loop
+       gain at ss, 125 °C, 1.62 V is −925 at 10 Hz: the op-amp's output
+       conductance is negative, the open loop has a right-half-plane pole,
+       and a margin read as 180° plus the phase at crossover means nothing
+       there (the closed loop was stable, one counter-clockwise
+       encirclement). Doubling RT left it negative.
+     - the phase-margin rows; the op-amp's comment on RT
+     - With the mirror's real loads (the opamp testbench's load network)
+       the loop gain at 10 Hz stays positive: +477 at slow_cold, 125 °C
+       with the drawn op-amp (+1738 with the earlier one-finger pair and
+       load), +56 at fast_hot, 125 °C. The testbench now prints the real
+       part of the loop gain at 10 Hz and gives no margin unless it is
+       positive; the op-amp's comment says when it turns negative.
+     - closed for the locked corners: opamp_phase_margin rows; the
+       output stage's copy of the tail current stays as it is
+   * - 40
+     - The plan labels the op-amp's inner nets but not the leaf's. Once
+       the leaf is extracted, probes of nqb, sense and kick find no net,
+       and the start-up testbenches fail.
+     - bias_startup, bias_restart, bias_dc, bias_sigma, model
+     - Every leaf net that a testbench probes is labelled in the layout
+       (nqb, sense, kick, and nr1 to ns3 for the noise testbench).
+     - closed with the drawn leaf (drawn-core notes)
+
+The reviewer also worked the following cases, which hold. The loop's sign
+is negative feedback (loop gain +532 at typical, 27 °C). The phase margin
+with the parent's wire loads is 57.6° to 77.7° over seven corners, and
+reaches 50° only with about 0.4 pF more on ib, far above any wire between
+the two blocks. The estimated wire loads of the three files add up to
+those of the single block, with none counted twice. Start-up from a supply
+ramp and restart after dips to 0.9 V and 0 V settle at every corner run,
+with an overshoot of about 3.4 times the final current after a dip. The
+largest lv terminal pair is 0.87 V. The op-amp's systematic offset is at
+most 0.66 mV, a 0.6 % current error. Qa and Qb stay separate devices under
+the extraction's emitter-joining rule while no block uses Nx = 16 or 128
+(reasoned), and self-heating raises a Qa emitter by about 0.6 mK
+(reasoned). Whether the drawn leaf needs a substrate port was left to LVS.

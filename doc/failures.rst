@@ -471,6 +471,31 @@ the sizing of XM5 assumes. The schematic now gives the pair and the load as
 two fingers (ng = 2) at the same W and L, and both netlists give -129 uV
 and 104.29 dB.
 
+6.7 Loop figures moved by the op-amp's two-finger form
+------------------------------------------------------
+
+With the bias generator split into its leaf and the drawn op-amp, the
+bias_dc and opamp testbenches were run at the typical corner
+(``signoff sim signoff/kilnwatch.toml BENCH --corner typical``, 2026-12-24).
+The PTAT ratio at 125 C rose from 1.0064 to 1.013 and at -40 C from 0.9989
+to 1.002, both inside the row's 0.96 to 1.04. The phase margin at 125 C fell
+from 58.8 to 57.6 degrees. The loop gain at 10 Hz and 125 C fell from 80.4 to
+44.8 dB, with -40 C unchanged at 54.5 dB.
+
+Cause: the op-amp's pair and load became two fingers each (note 6.6), which
+moves its systematic offset. At 125 C the operating point of the loop gives
+V(ia) - V(ib) = -0.11 mV against +0.64 mV before, and 0.75 mV across about
+113 mV on R is the 0.7 % change of the ratio. The earlier 80 dB came from a
+pole below 10 Hz that the new form does not show: from 1 kHz up both forms
+give 42 to 46 dB at 1 kHz and the same crossover, so the earlier figure was not a
+margin that the loop relied on. The same run with ``--schematic`` gives the
+same loop gain (44.8 dB) and 59.1 degrees, so the gain and offset changes
+come from the schematic's form, and the extracted wiring of the op-amp costs
+1.5 degrees of margin.
+
+Fix: none needed. The figures stand as the new results of the rows that
+hold the loop.
+
 7. Error model
 ==============
 

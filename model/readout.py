@@ -65,7 +65,7 @@ def parameters(points, corner):
         values = points[temp, "off"]
         T_point = eq.kelvin(temp)
         dT.append(T_point - eq.T_nom)
-        d.append((values["v(ib)"] - values["v(xbias.nqb)"]) / (eq.n_f(T_point) * eq.V_T(T_point) * eq.LN_24) - 1)
+        d.append((values["v(ib)"] - values["v(xbias.xleaf.nqb)"]) / (eq.n_f(T_point) * eq.V_T(T_point) * eq.LN_24) - 1)
     delta = _quadratic_through(dT, d)
     R_nom = eq.dV_R(T, delta) / I_nom
 

@@ -1,22 +1,16 @@
 * ==============================================================================
-* kw_bias.spice  --  self-biased PTAT current generator with start-up
+* kw_bias.spice  --  Qa, Qb, loop resistor and start-up of the PTAT loop
 * ==============================================================================
 
 .subckt kw_bias ia ib pbias vdda vss
-
-* ------------------------------------------------------------------------------
-* Loop amplifier
-* ------------------------------------------------------------------------------
-
-* out and its own bias both on pbias: the output stage load is the mirror master
-Xamp  ib   ia   pbias pbias vdda vss kw_opamp
 
 * ------------------------------------------------------------------------------
 * Qa, 16 instances at three times Qb's current
 * ------------------------------------------------------------------------------
 
 * Qa and Qb keep the kit's self-heating, as their drawn and extracted form
-* does; the dead-state operating point at slow_cold, -40 C still converges.
+* does. The dead-state operating point at slow_cold, -40 C converges with
+* the bias_dc testbench's gmin steps, and not with ngspice's defaults.
 * 16:128 with p = 3: VT*0.1*sqrt(1/16 + 1/128) / (VT*ln 24) = 0.83 % of current.
 * Neither count may equal an Nx in use, since an extracted array joins such
 * emitters into one device with one mismatch draw.
@@ -230,10 +224,7 @@ XS5   pbias kick  vss  vss  sg13_hv_nmos w=1u   l=2u   as=0.4p ad=0.4p ps=2.8u p
 * Wiring
 * ------------------------------------------------------------------------------
 
-Cw_ia    ia    vss 20f
-Cw_ib    ib    vss 15f
 Cw_nqb   nqb   vss 40f
-Cw_pbias pbias vss 20f
 Cw_sense sense vss 2f
 Cw_kick  kick  vss 2f
 .ends kw_bias

@@ -11,7 +11,10 @@
 * tail, two mirror units less the drop across RT, about 0.5 uA
 * The output stage copies the tail current, so an undegenerated tail cancels
 * the conductance of XM7 at out and the open loop gets a right-half-plane pole.
-* RT (100 kOhm) lowers the tail gm and keeps that conductance positive.
+* RT (100 kOhm) lowers the tail gm and keeps that conductance positive with
+* the mirror's real loads at every corner. With the mirror outputs held at a
+* fixed 0.75 V it turned negative at ss, 125 C, so the opamp testbench gives
+* no margin unless the loop gain is positive at low frequency.
 XRT   vdda  ntail vss  rhigh w=0.5u l=34u
 XMT   tail  pbias ntail vdda sg13_hv_pmos w=20u  l=20u as=8p    ad=8p    ps=40.8u pd=40.8u
 

@@ -4,6 +4,7 @@
 
 .include kw_bias.spice
 .include kw_opamp.spice
+.include kw_ptat.spice
 .include kw_mirror.spice
 .include kw_core.spice
 .include kw_range.spice
@@ -15,7 +16,7 @@
 + range1 range0 dem_phase1 dem_phase0 ready
 
 * bias and mirror
-Xbias   ia ib pbias vdda vss kw_bias
+Xbias   ia ib pbias vdda vss kw_ptat
 Xmirror pbias ia ib iq0 iu0 iu1 iu2 iu3 iu4 ic1 ic2 vdda kw_mirror
 
 * core

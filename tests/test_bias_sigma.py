@@ -19,13 +19,16 @@ def loop_voltage(temp):
 
 
 def run(tmp_path, temp, vr, current, dcok="vdcref dcref 0 1\nrdcref dcref dcok 1g\ncdcref dcok 0 1n", body=None):
-    # stand-in for kw_bias: R's voltage and Qb's Vbe as sources
+    # stand-in for kw_ptat's leaf: R's voltage and Qb's Vbe as sources
     body = body or f"vdrop ibb nqb {vr}\nvbase nqb 0 0.7"
     deck = "\n".join([
         "bias current gate known answer",
         f".temp {temp}",
-        ".subckt stand_in ibb",
+        ".subckt stand_leaf ibb",
         body,
+        ".ends",
+        ".subckt stand_in ibb",
+        "xleaf ibb stand_leaf",
         ".ends",
         f"iin 0 ib {current}",
         "vsense ib ibb 0",
@@ -93,4 +96,4 @@ def test_transient_fallback_gives_no_current(tmp_path):
 def test_missing_node_fails(tmp_path):
     text = run(tmp_path, 27, loop_voltage(27), 0.5e-6, body="rdrop ibb 0 1meg")
     assert figure(text, "i_ua") is None
-    assert "xbias.nqb" in text
+    assert "xbias.xleaf.nqb" in text

@@ -264,7 +264,7 @@ def test_generator_runs_first_and_every_later_analysis_holds_its_pbias():
     netlist, control = text.split(".control")
     live = netlist.split(".if (hold == 0)")[1].split(".else")[0]
     held = netlist.split(".else")[1].split(".endif")[0]
-    assert "kw_bias" in live and ".nodeset v(pbias)" in live and "kw_bias" not in held
+    assert "kw_ptat" in live and ".nodeset v(pbias)" in live and "kw_ptat" not in held
     assert held.split() == ["vhold", "pbias", "0", "{pbias_high*1e-4", "+", "pbias_low*1e-10}"]
     first_analysis = re.search(r"(?m)^\s*(op|dc)\b", control).start()
     assert control.index("alterparam hold = 0") < first_analysis < control.index("alterparam hold = 1")

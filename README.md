@@ -26,9 +26,9 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
              vdda                                    vddd  clk rst_n dem_step comp_off
               |                                        |     |    |      |        |
   +-----------+---------+  pbias  +--------------+     |   +-+----+------+--------+-+
-  | kw_bias             |-------->| kw_mirror    |     +---| kw_ctrl (d_cosim)      |
-  | kw_opamp, Qa/Qb     |<-ia,ib--| hv PMOS units|         | SAR trim, range, DEM   |
-  | 16:128, R, start-up |         +------+-------+         +--+--------+-------+----+
+  | kw_ptat             |-------->| kw_mirror    |     +---| kw_ctrl (d_cosim)      |
+  | kw_opamp, kw_bias   |<-ia,ib--| hv PMOS units|         | SAR trim, range, DEM   |
+  | Qa/Qb, R, start-up  |         +------+-------+         +--+--------+-------+----+
   +---------------------+                | 6 unit currents    | trim,cal | en    | ph
                                          v                 kw_level_up (x17)
   vbe  <- 2 pF <------------------+--------------+             |        |       |
@@ -47,7 +47,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | Block | File | Function |
 |---|---|---|
 | kw_opamp | spice/kw_opamp.spice | two-stage Miller amplifier of the PTAT loop, lv PMOS input pair in its own n-well |
-| kw_bias | spice/kw_bias.spice | self-biased PTAT generator, Qa:Qb = 16:128 with Qa at three times Qb's current, rppd, rsil and rhigh resistor, start-up |
+| kw_bias | spice/kw_bias.spice | PTAT generator leaf, Qa:Qb = 16:128 with Qa at three times Qb's current, rppd, rsil and rhigh resistor, start-up |
 | kw_mirror | spice/kw_mirror.spice | hv PMOS bank of 0.5 µA units on pbias |
 | kw_bjt_array | spice/kw_bjt_array.spice | Q0, groups G0 to G2, compensation units, dummies |
 | kw_comp_switch | spice/kw_comp_switch.spice | grounds the compensation units in steps of 4, 1 and 1 |
@@ -55,7 +55,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | kw_comparator | spice/kw_comparator.spice | open-loop range comparator with calibration input switch |
 | kw_trim_dac | spice/kw_trim_dac.spice | signed 5-bit current-steering offset trim, about 1 mV a code |
 | kw_level_up, kw_level_down | spice/kw_level_*.spice | vddd to vdda and back |
-| kw_core, kw_range, kw_top | spice/ | parents that only connect leaves |
+| kw_ptat, kw_core, kw_range, kw_top | spice/ | parents that only connect leaves (kw_ptat joins kw_opamp and kw_bias into the self-biased loop) |
 | kw_ctrl | rtl/kw_ctrl.sv, spice/kw_ctrl.spice | controller in SystemVerilog, run in ngspice through d_cosim |
 | layout | layout/cells.py, layout/draw.py, layout/opamp.py, layout/trim_dac.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp and kw_trim_dac |
 
