@@ -36,6 +36,12 @@ layout: build/gds/kw_bjt_array.gds
 build/layout/cells/npn13G2_nx1.gds: layout/cells.py
 	$(KLAYOUT_PYTHON) layout/cells.py build/layout/cells
 
+# draw.py writes every drawn block in one run
+layout: build/gds/kw_comparator.gds
+
+build/gds/kw_comparator.gds: build/gds/kw_bjt_array.gds
+	$(PYTHON) layout/draw.py build/layout/cells build/gds
+
 build/gds/kw_bjt_array.gds: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.py)) build/layout/cells/npn13G2_nx1.gds $(SPICE)
 	$(PYTHON) layout/draw.py build/layout/cells build/gds
 

@@ -118,8 +118,9 @@ def checked(search):
 # ------------------------------------------------------------------------------
 # Devices of the netlist simulated
 # ------------------------------------------------------------------------------
-# An extracted block numbers its devices afresh (X0, X1, ...) and may hold a
-# device as several parallel pieces, so the probes are found by their nets.
+# An extracted block numbers its devices afresh (X0, X1, ...), may hold a
+# device as several parallel pieces and may write any piece with source and
+# drain swapped, so the probes are found by their nets in either order.
 
 def subcircuit(text, cell):
     """(name, nets, model) of every X line of one subcircuit."""
@@ -139,7 +140,7 @@ def subcircuit(text, cell):
 def offset_devices(text):
     """The comparator's input pieces on the threshold side."""
     names = [name for name, nets, model in subcircuit(text, "kw_comparator")
-             if model == "sg13_lv_pmos" and nets[:2] == ["trim_up", "vth"]]
+             if model == "sg13_lv_pmos" and len(nets) == 4 and nets[1] == "vth" and "trim_up" in (nets[0], nets[2])]
     if not names:
         raise BenchError("kw_comparator has no sg13_lv_pmos from vth to trim_up")
     return names
@@ -150,7 +151,8 @@ def steering_devices(text):
     groups = {}
     for name, nets, model in subcircuit(text, "kw_trim_dac"):
         bit = re.fullmatch(r"t([0-4])(_n)?", nets[1]) if len(nets) == 4 else None
-        side = {"trim_up": "u", "trim_down": "d"}.get(nets[0]) if nets else None
+        sides = {"trim_up": "u", "trim_down": "d"}
+        side = (sides.get(nets[0]) or sides.get(nets[2])) if len(nets) == 4 else None
         if model == "sg13_hv_pmos" and bit and side:
             groups.setdefault(f"{side}{bit[1]}", []).append(name)
     missing = sorted({f"{side}{bit}" for side in "ud" for bit in range(5)} - set(groups))

@@ -839,3 +839,58 @@ stepping with a missing pivot in the sparse solver, which the core testbenches
 without level shifters and buffers do not show. The same deck on the
 schematic array, and the deck with KLU selected, reach the end of the run in
 under a minute, so the deck selects KLU.
+
+12. Drawn comparator
+====================
+
+12.1 Decision slower on the extracted block
+-------------------------------------------
+
+The block testbench (``benches/comparator_block.sp``) gave a decision of
+1.041 us at the typical corner on the extracted comparator, against 0.754 us
+on the schematic with its estimated wire loads (0.977 against 0.702 us at
+slow_cold, 1.125 against 0.821 us at fast_hot). The row allows 2 us and is
+met at every corner.
+
+Cause: the estimated loads were low. Magic extracts 15.5 fF on trim_down
+and 16.9 fF on out, against 4 and 5 fF, because every net runs on a Metal3
+track across the block to its riser. The load's halves also add junction
+perimeter on trim_up and trim_down.
+
+Fix: none to the circuit. The estimated loads are removed and the row is
+judged on the extracted block.
+
+12.2 Wider offset spread before trim in the comparator testbench
+----------------------------------------------------------------
+
+With the extracted comparator, the comparator testbench at the typical
+corner gave offsets before trim of 0.288 to 8.013 mV over 20 samples,
+against 0.607 to 4.113 mV on the schematic. The offsets after trim stayed
+within 0.94 mV (0.911 mV before).
+
+Cause: the extracted netlist holds 15 devices in another order, so the same
+seeds draw other mismatch numbers for each device, and 20 samples leave the
+spread to chance. The comparator alone with an ideal tail, 300 samples each,
+gives an input offset of σ = 2.08 mV on the schematic and 2.11 mV on the
+extracted netlist.
+
+Fix: none. The split devices keep the schematic's mismatch.
+
+12.3 Half of the injected offset in the calibration testbench
+-------------------------------------------------------------
+
+With the extracted comparator, the calibration testbench at the typical
+corner found codes 1 and −6 and left residuals of 0.995 and 0.247 mV,
+against codes 5 and −11 and residuals of 0.090 and 0.987 mV on the
+schematic. The injected offsets are +6 and −9 mV, so the codes had moved by
+about half the injection.
+
+Cause: Magic writes one half of XM1 with source and drain swapped
+(``itail vth trim_up``). The testbench found the pieces on the threshold
+side by their drain first, so only one of the two halves got the injected
+offset. Its injection check compared only the pieces found, so it passed.
+
+Fix: the testbench finds the input pieces, and the trim DAC's switch
+pieces, with source and drain in either order, and a test case holds a
+swapped piece. The rerun finds codes 5 and −11 again, with residuals of
+0.122 and 0.931 mV.

@@ -8,6 +8,7 @@ Writes each kit device cell that draw.py places, one PCell a file, because
 IHP's PCells are only reliable when they are written one at a time.
 """
 
+import importlib
 import os
 import sys
 from pathlib import Path
@@ -16,7 +17,9 @@ KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tec
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# the import registers the library SG13_dev
+importlib.import_module("sg13g2_pycell_lib")
 
 # ------------------------------------------------------------------------------
 # Cells: file name, PCell, parameters
@@ -28,6 +31,12 @@ CELLS = [
     ("pmosHV_w10_l20", "pmosHV", {"w": "10u", "l": "20u"}),
     ("ptap1", "ptap1", {"w": "1u", "l": "1u"}),
     ("ntap1", "ntap1", {"w": "1u", "l": "1u"}),
+    ("pmos_w3_l2", "pmos", {"w": "3u", "l": "2u"}),
+    ("nmos_w0p5_l4", "nmos", {"w": "0.5u", "l": "4u"}),
+    ("nmos_w0p84_l2", "nmos", {"w": "0.84u", "l": "2u"}),
+    ("nmosHV_w2_l1", "nmosHV", {"w": "2u", "l": "1u"}),
+    ("nmosHV_w1_l0p45", "nmosHV", {"w": "1u", "l": "0.45u"}),
+    ("pmosHV_w1_l0p4", "pmosHV", {"w": "1u", "l": "0.4u"}),
 ]
 
 

@@ -42,13 +42,4 @@ XM6   out  itail drain5 vss  sg13_hv_nmos w=2u  l=1u  as=0.68p ad=0.68p ps=4.68u
 * one mirror unit from pbias, 0.5 uA
 XM7   out  pbias vdda   vdda sg13_hv_pmos w=10u l=20u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-Cw_inp     inp       vss 5f
-Cw_tail    itail     vss 5f
-Cw_up      trim_up   vss 4f
-Cw_down    trim_down vss 4f
-Cw_drain5  drain5    vss 1f
-Cw_out     out       vss 5f
 .ends kw_comparator

@@ -115,6 +115,13 @@ def test_every_input_piece_on_the_threshold_side_gets_the_offset():
     assert lines[-1].count("abs(") == 4
 
 
+def test_a_piece_with_source_and_drain_swapped_is_found():
+    swapped = EXTRACTED.replace("X2 trim_up vth itail itail", "X2 itail vth trim_up itail")
+    assert calibration.offset_devices(swapped) == ["x1", "x2"]
+    swapped = EXTRACTED.replace("X9 trim_up t4 a_5_7# vdda", "X9 a_5_7# t4 trim_up vdda")
+    assert calibration.steering_devices(swapped)["u4"] == ["x9"]
+
+
 def test_switch_pieces_are_summed_by_side_and_bit():
     groups = calibration.steering_devices(EXTRACTED)
     assert groups["u1"] == ["x2", "x3"]
