@@ -47,6 +47,12 @@ CELLS = [
     ("pmosHV_w3p36_l20", "pmosHV", {"w": "3.36u", "l": "20u", "ng": "1"}),
     ("pmosHV_w3p64_l20", "pmosHV", {"w": "3.64u", "l": "20u", "ng": "1"}),
     ("rhigh_w0p5_l267p5", "rhigh", {"w": "0.5u", "l": "267.5u", "b": "0"}),
+    ("pmos_w3_l2", "pmos", {"w": "3u", "l": "2u"}),
+    ("nmos_w0p5_l4", "nmos", {"w": "0.5u", "l": "4u"}),
+    ("nmos_w0p84_l2", "nmos", {"w": "0.84u", "l": "2u"}),
+    ("nmosHV_w2_l1", "nmosHV", {"w": "2u", "l": "1u"}),
+    ("nmosHV_w1_l0p45", "nmosHV", {"w": "1u", "l": "0.45u"}),
+    ("pmosHV_w1_l0p4", "pmosHV", {"w": "1u", "l": "0.4u"}),
 ]
 
 
