@@ -404,7 +404,7 @@ below. The state column names the runs of ``signoff sim`` made on
      - bias_startup, bias_restart, bias_dc, bias_sigma, model
      - Every leaf net that a testbench probes is labelled in the layout
        (nqb, sense, kick, and nr1 to ns3 for the noise testbench).
-     - closed with the drawn leaf (drawn-core notes)
+     - closed with the drawn leaf (drawn-core notes, section 8)
 
 The reviewer also worked the following cases, which hold. The loop's sign
 is negative feedback (loop gain +532 at typical, 27 °C). The phase margin

@@ -415,6 +415,19 @@ Reading vth1 exactly at the falling edge of cal caught a 14 mV kick from the
 input switches (0.5733 V against 0.5872 V). The calibration testbench reads
 the pins and pbias 1 us before that edge.
 
+5.5 Servo of the bias leaf testbench
+------------------------------------
+
+The first bias_block testbench set the unit current as 1 nA plus 0.1 A/V
+times V(ia) - V(ib). Its operating point settled with a current of -2e-19 A
+and a PTAT ratio of 0 at every corner. A servo that may reverse the current
+has a second solution just below zero, where gmin sets both nodes and
+V(ia) - V(ib) is -10 nV. With the current held at 1 nA or more by max(),
+the Newton steps drove milliamperes into the HBTs, whose self-heating then
+returned NaN, and gmin and source stepping failed at typical and fast_hot.
+The servo now follows a tanh between 1 nA and 2 uA with a 10 uV scale, and
+every corner converges by dynamic gmin stepping, V(ia) - V(ib) within 6 uV.
+
 6. Drawn core
 =============
 
@@ -495,6 +508,43 @@ come from the schematic's form, and the extracted wiring of the op-amp costs
 
 Fix: none needed. The figures stand as the new results of the rows that
 hold the loop.
+
+6.8 rhigh length off the drawing grid
+-------------------------------------
+
+The first DRC run of kw_bias reported 3.1 Offgrid on eleven layers at the
+three rhigh segments. The schematic gave them 5.614 um, and the PCell draws
+the body from 0 to l, so one end lies off the 5 nm grid wherever the cell is
+placed. The schematic now gives 5.615 um, which moves R by 0.001 %.
+
+6.9 Metal1 notch at the start-up PMOS well tie
+----------------------------------------------
+
+The Metal1 link from the n+ tie to the source strip of XS1 ended 0.05 um
+below the strip's own Metal1, a notch under the 0.18 um of M1.b (2 places).
+The link now reaches into the strip.
+
+6.10 Phase margin of the loop with the drawn leaf
+-------------------------------------------------
+
+With the extracted leaf in the loop, the opamp testbench at the typical
+corner (``signoff sim signoff/kilnwatch.toml opamp --corner typical``,
+2026-12-24) gave a phase margin of 57.01 degrees at 125 C and 64.99 at -40 C,
+against 57.60 and 65.59 with the schematic leaf of the parent commit. The
+loop gain and the crossover did not move.
+
+Cause: the capacitance that the layout puts along R and on nqb. The segment
+nodes carry about 8 fF each, the floating body nodes under the segments
+7 fF each, and nqb 270 fF from its tracks through the npn block, against the
+40 fF estimated. With 167 kOhm of R this delays the feedback through R. On
+the schematic, the extracted totals of nqb, ia, sense and kick alone cost
+0.24 degrees at 125 C (57.40), and the 42 fF from ia to nqb nothing; the rest
+comes from the capacitance along R.
+
+Fix: none needed. At slow_cold, the corner of the lowest margin on the
+schematic, the drawn leaf gives 57.09 degrees at 125 C and 65.48 at -40 C
+(same command with ``--corner slow_cold``, same date), 7 degrees above the
+row's 50. The figures stand as results of the drawn leaf.
 
 7. Error model
 ==============

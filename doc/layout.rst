@@ -7,8 +7,9 @@ kilnwatch drawn core
 
 kw_bjt_array and kw_mirror are drawn by ``layout/draw.py`` from the kit's
 device cells, which ``layout/cells.py`` writes one PCell at a time (npn13G2
-with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). kw_opamp and kw_trim_dac
-are drawn the same way, each by a module of its own (sections 6 and 7). The
+with Nx = 1 and Nx = 8, pmosHV 10/20 um, ptap1). kw_opamp, kw_trim_dac and
+kw_bias are drawn the same way, each by a module of its own (sections 6, 7
+and 8). The
 script reads the device list of each block from its netlist in ``spice/``,
 so a change of count or connection there is drawn by ``make layout`` and
 then checked by LVS. No device geometry is drawn by hand. Every device
@@ -199,8 +200,8 @@ The row asks for at least 70 dB. At typical the same testbench on the
 schematic (``signoff sim signoff/kw_opamp.toml opamp_block --corner typical
 --schematic``, same date) gives 104.29 dB and −129 µV, so the drawn wiring
 moves neither figure. The front end's configuration lists the drawn
-op-amp, but it is simulated from its layout only once kw_bias, which
-instantiates it, no longer holds it.
+op-amp, and since the split of the bias generator (kw_ptat joins kw_opamp
+and kw_bias) every testbench of the loop simulates its extracted netlist.
 
 7. Trim DAC
 ===========
@@ -354,3 +355,182 @@ a SAR search is spread over about one LSB by where each offset falls on the
 code grid, and the mean moved by about 1.5 standard errors of a 20-sample mean,
 so no figure moved beyond the spread of a new mismatch draw. The row
 comparator_offset asks for at most 2.5 mV.
+
+8. Bias leaf
+============
+
+8.1 Floorplan
+-------------
+
+kw_bias is drawn by ``layout/bias.py`` from kit PCells (npn13G2 Nx = 1,
+rppd 1/49.77 um, rsil 0.5/20.38 um, rhigh 2/5.615 um, hv NMOS and PMOS of
+each start-up size and cmim 10 um square). Qa, Qb and the dummies are placed
+and strapped by the BJT array's own helper. The script stops if a device in
+the netlist changes model, size or bulk, if R no longer runs from ib to nqb
+in one chain, or if the counts leave no symmetric placement. The devices sit
+in four bands, listed below from the bottom up.
+
+=====  =========================================================================
+Band   Contents
+=====  =========================================================================
+1      XS2A to XS2D, one 0.45/150 um hv NMOS a row, a ptap1 row under each
+2      XS4 and XS5, then XS3 and XS1 abutted in one well over an n+ tie at
+       vdda, then XCS
+3      XRP1 to XRP12 laid along x, side by side at a 3 um pitch, with a dummy
+       segment below and above them, then three rows of one rsil and its rhigh
+4      Qa and Qb in a 12 x 12 block inside a ring of 52 dummies, a ptap1 at
+       each row end
+=====  =========================================================================
+
+Qa takes every third place of every third row, starting from the second,
+so its 16 instances form a regular 4 x 4 sub-grid that is symmetric about
+both axes of the block and each Qa instance has Qb on every side. The block
+is listed below, with A for Qa and b for Qb.
+
+::
+
+    b b b b b b b b b b b b
+    b A b b A b b A b b A b
+    b b b b b b b b b b b b
+    b b b b b b b b b b b b
+    b A b b A b b A b b A b
+    b b b b b b b b b b b b
+    b b b b b b b b b b b b
+    b A b b A b b A b b A b
+    b b b b b b b b b b b b
+    b b b b b b b b b b b b
+    b A b b A b b A b b A b
+    b b b b b b b b b b b b
+
+Every dummy npn13G2 and both dummy segments have all terminals at vss.
+Each end of a resistor segment goes up to a Metal3 track of its own net
+above its row, so every node of R has a riser. Every net is named on its
+riser, with a pin on the five ports only, so that the extracted netlist
+keeps the names that the testbenches probe or set (nqb, sense, kick, ns1 to
+ns3 and every node of R, nr1 to nrh3). The schematic's rhigh length is
+5.615 um, since a 5.614 um body puts one end off the 5 nm drawing grid. The
+block measures 194 x 203 um, of which LVS counts 39,355 um². The XS2 chain
+sets the width and the npn block the height.
+
+.. image:: plots/kw_bias.png
+
+8.2 Extracted devices
+---------------------
+
+Before any figure was read from the extracted block, its devices were
+compared with the schematic's in the netlist that ``signoff extract
+signoff/kw_bias.toml kw_bias`` writes. The schematic carries the dummies of
+the layout (XQD1 to XQD52 and XRPD1, XRPD2). The comparison is given below.
+
+==============  ===============================  ===================================
+Devices         Schematic                        Extracted
+==============  ===============================  ===================================
+XQA1 to XQA16   npn13G2 Nx = 1 on ia, ia, vss    16 npn13G2 Nx = 1 on ia, ia, vss
+XQB1 to XQB128  npn13G2 Nx = 1 on nqb, nqb, vss  128 npn13G2 Nx = 1 on nqb, nqb, vss
+XQD1 to XQD52   npn13G2 Nx = 1 on vss            52 npn13G2 Nx = 1 on vss
+XRP1 to XRP12   rppd 1/49.77 um, ib to nrs3      12 rppd 1/49.77 um, same nets
+XRPD1, XRPD2    rppd 1/49.77 um on vss           2 rppd 1/49.77 um on vss
+XRS1 to XRS3    rsil 0.5/20.38 um                3 rsil 0.5/20.38 um, same nets
+XRH1 to XRH3    rhigh 2/5.615 um                 3 rhigh 2/5.615 um, same nets
+XS1, XS3        hv PMOS 2/4 um, 0.45/2 um        hv PMOS 2/4 um, 0.45/2 um
+XS2A to XS2D    hv NMOS 0.45/150 um              4 hv NMOS 0.45/150 um, sense to vss
+XS4, XS5        hv NMOS 0.45/2 um, 1/2 um        hv NMOS 0.45/2 um, 1/2 um
+XCS             cmim 10 x 10 um                  cmim 10 x 10 um, top plate sense
+==============  ===============================  ===================================
+
+The 225 schematic devices give 225 extracted ones with the same nets and
+sizes. No npn13G2 are joined. Qa, Qb and the dummies are 16, 128 and 52
+emitters on three nets of their own, and none of these counts equals an Nx
+in use (1 and 8), so every Qa and Qb instance keeps its own mismatch draw.
+Besides the devices, the extracted netlist holds 20 floating nodes, Magic's
+resistor layer under the segment bodies, which carry only capacitance
+(7 fF each on average). Magic extracts 784 fF of wiring capacitance. The
+schematic's estimated loads, which the extraction replaces, are compared
+below with the extracted capacitance of each net.
+
+=======  ===========  ===========
+Net      Estimate     Extracted
+=======  ===========  ===========
+nqb      40 fF        270 fF
+sense    2 fF         31 fF
+kick     2 fF         6.5 fF
+ia       none         85 fF
+=======  ===========  ===========
+
+nqb carries a Metal3 track through each of the twelve block rows, and sense
+runs the length of the XS2 chain. The wires between the leaf and the op-amp
+keep their estimates in kw_ptat.
+
+8.3 Checks
+----------
+
+The leaf has its own configuration of kind analog
+(``signoff/kw_bias.toml``) with the kit's DRC deck, LVS and one row,
+bias_leaf_ratio, on the bias_block testbench. That testbench drives the
+leaf without the op-amp. An ideal servo sets the unit current I so that
+V(ia) = V(ib), with 3 I into Qa and I into ib as the mirror gives them, and
+one diode-connected mirror unit carrying I sets pbias, so the start-up sees
+the loop's own gate level. The row takes V(ib) − V(nqb) over
+nf(T)·VT·ln 24. The loop's row bias_dc holds the same ratio within 0.96 to
+1.04 with the op-amp in place, and the op-amp's systematic offset reaches
+0.66 mV (design review, section 5), 1 % of nf·VT·ln 24 at −40 °C, so the
+leaf alone is held within 0.97 to 1.03.
+
+``signoff run signoff/kw_bias.toml`` on 2026-12-24, on the sources of the
+commit that brings this section, ended SIGNOFF PASS with zero DRC errors,
+LVS matched and the planted fault caught. Its figures from the extracted
+layout are listed below, each at the corner's own temperature. The same
+testbench on the schematic (``signoff sim signoff/kw_bias.toml bias_block
+--corner typical,slow_cold,fast_hot --schematic``, same date) gives the same
+figures to five digits.
+
+===========  ===========  ========  ==========  ========
+Corner       PTAT ratio   I         R           sense
+===========  ===========  ========  ==========  ========
+typical      1.0055       0.503 µA  167.33 kΩ   1.79 V
+slow_cold    1.0044       0.434 µA  148.96 kΩ   1.61 V
+fast_hot     1.0125       0.612 µA  186.35 kΩ   1.97 V
+===========  ===========  ========  ==========  ========
+
+The servo leaves V(ia) − V(ib) at −4 to −6 µV. At every corner sense is
+high and kick within 0.3 µV of vss, so the start-up is idle at the
+operating point. The planted fault ``tests/faults/bias_qa_on_qb.patch``
+straps the corner Qa instance to nqb, and LVS reports 15 Qa emitters
+against 16.
+
+8.4 Loop testbenches with the drawn leaf
+----------------------------------------
+
+The front end's configuration lists the drawn leaf, so every testbench of
+the loop now simulates the extracted kw_bias beside the extracted op-amp.
+The table below compares ``signoff sim signoff/kilnwatch.toml BENCH
+--corner typical`` (bias_sigma with 20 mismatch samples and ``-j 2``) on
+2026-12-24 on the sources of the commit that brings this section with the
+same commands on its parent commit (0cb1ba9), where the leaf was still
+simulated from its schematic with its estimated wire loads. Each pair of
+figures is at −40 °C and 125 °C.
+
+===============================  ======================  ======================
+Figure, typical                  Schematic leaf          Drawn leaf
+===============================  ======================  ======================
+bias_dc: PTAT ratio              1.0020, 1.0130          1.0020, 1.0130
+bias_dc: loop current            0.3845, 0.6785 µA       0.3845, 0.6785 µA
+opamp: phase margin              65.59°, 57.60°          64.99°, 57.01°
+opamp: loop gain at 10 Hz        54.56, 44.82 dB         54.56, 44.82 dB
+bias_startup: settling           12.94, 13.19 µs         12.98, 13.20 µs
+bias_startup: largest lv pair    0.998, 0.632 V          1.009, 0.636 V
+bias_restart: restart            4.20, 5.70 µs           4.22, 5.76 µs
+bias_sigma: σ/mean of current    1.261 %, 0.997 %        1.060 %, 0.894 %
+===============================  ======================  ======================
+
+Every operating point converged by DC, with no transient fallback. Four of
+the 40 bias_sigma samples at −40 °C needed source stepping after gmin
+stepping failed, against three on the schematic leaf. The DC figures do not
+move. The phase margin falls by 0.6° at both temperatures through the
+capacitance along R (failure note 6.10), and the transient figures move by
+at most 1.1 %. The extracted devices draw their mismatch under new names, so
+bias_sigma is a new draw. Its change lies within the spread of a σ over 20
+samples (about 16 %), and the row asks for at most 1.4 %. bias_dc at
+slow_cold (``--corner slow_cold``, same date) converges with the extracted
+Qa and Qb and their self-heating, at 1.0021 at −40 °C and 1.0126 at 125 °C,
+at the corner's own supply and at 1.62 V.

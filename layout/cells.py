@@ -47,6 +47,15 @@ CELLS = [
     ("pmosHV_w3p36_l20", "pmosHV", {"w": "3.36u", "l": "20u", "ng": "1"}),
     ("pmosHV_w3p64_l20", "pmosHV", {"w": "3.64u", "l": "20u", "ng": "1"}),
     ("rhigh_w0p5_l267p5", "rhigh", {"w": "0.5u", "l": "267.5u", "b": "0"}),
+    ("rppd_w1_l49p77", "rppd", {"w": "1u", "l": "49.77u", "b": "0"}),
+    ("rsil_w0p5_l20p38", "rsil", {"w": "0.5u", "l": "20.38u", "b": "0"}),
+    ("rhigh_w2_l5p615", "rhigh", {"w": "2u", "l": "5.615u", "b": "0"}),
+    ("pmosHV_w2_l4", "pmosHV", {"w": "2u", "l": "4u", "ng": "1"}),
+    ("pmosHV_w0p45_l2", "pmosHV", {"w": "0.45u", "l": "2u", "ng": "1"}),
+    ("nmosHV_w0p45_l150", "nmosHV", {"w": "0.45u", "l": "150u", "ng": "1"}),
+    ("nmosHV_w0p45_l2", "nmosHV", {"w": "0.45u", "l": "2u", "ng": "1"}),
+    ("nmosHV_w1_l2", "nmosHV", {"w": "1u", "l": "2u", "ng": "1"}),
+    ("cmim_w10", "cmim", {"w": "10u", "l": "10u"}),
 ]
 
 

@@ -23,7 +23,7 @@ from geometry import (ACTIV, CONT, EMITTER_TRACK, GATPOLY, METAL1, METAL2, NWELL
                       VIA1, VIA2, Canvas, Tracks, centroid_grid, instances)
 
 # Modules of the other drawn blocks, each with draw(cells)
-BLOCK_MODULES = ["opamp", "trim_dac"]
+BLOCK_MODULES = ["opamp", "trim_dac", "bias"]
 
 # ------------------------------------------------------------------------------
 # npn13G2 cell geometry, from the PCell (origin at the first emitter)

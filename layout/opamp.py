@@ -195,10 +195,9 @@ def via_stack(canvas, x, y):
     canvas.via(VIA4, x, y)
 
 
-def capacitor(canvas, tracks, device, x, y, top_net, bottom_net, track_of):
+def capacitor(canvas, tracks, device, x, y, top_net, bottom_net, track_of, size=39.1):
     """The MIM with its bottom plate and top plate brought down to tracks."""
     canvas.place(device, x, y)
-    size = 39.1
 
     # bottom plate: a Metal5 tab down to its track
     tab_x = x + 3.0

@@ -44,25 +44,26 @@ XQA16 ia   ia   vss vss npn13G2 Nx=1
 * rsil, 0.5 % of R, kept short because it only widens the spread. It is the
 * fine TC adjustment, 0.4 ppm/K a square against -57 ppm/K for rhigh.
 * rhigh, 7.3 % of R, cancels the +170 ppm/K of the body, the rsil and the
-* -950 ppm/K of the rppd contacts
+* -950 ppm/K of the rppd contacts. Its length is 5.615 um, not the 5.614 um
+* computed, so that both ends sit on the 5 nm drawing grid.
 XRP1  ib   nr1  vss rppd  w=1u   l=49.77u
 XRP2  nr1  nr2  vss rppd  w=1u   l=49.77u
 XRP3  nr2  nr3  vss rppd  w=1u   l=49.77u
 XRP4  nr3  nrs  vss rppd  w=1u   l=49.77u
 XRS1  nrs  nrh  vss rsil  w=0.5u l=20.38u
-XRH1  nrh  nrp1 vss rhigh w=2u   l=5.614u
+XRH1  nrh  nrp1 vss rhigh w=2u   l=5.615u
 XRP5  nrp1 nr5  vss rppd  w=1u   l=49.77u
 XRP6  nr5  nr6  vss rppd  w=1u   l=49.77u
 XRP7  nr6  nr7  vss rppd  w=1u   l=49.77u
 XRP8  nr7  nrs2 vss rppd  w=1u   l=49.77u
 XRS2  nrs2 nrh2 vss rsil  w=0.5u l=20.38u
-XRH2  nrh2 nrp2 vss rhigh w=2u   l=5.614u
+XRH2  nrh2 nrp2 vss rhigh w=2u   l=5.615u
 XRP9  nrp2 nr9  vss rppd  w=1u   l=49.77u
 XRP10 nr9  nr10 vss rppd  w=1u   l=49.77u
 XRP11 nr10 nr11 vss rppd  w=1u   l=49.77u
 XRP12 nr11 nrs3 vss rppd  w=1u   l=49.77u
 XRS3  nrs3 nrh3 vss rsil  w=0.5u l=20.38u
-XRH3  nrh3 nqb  vss rhigh w=2u   l=5.614u
+XRH3  nrh3 nqb  vss rhigh w=2u   l=5.615u
 
 * ------------------------------------------------------------------------------
 * Qb, 128 instances
@@ -198,6 +199,68 @@ XQB127 nqb  nqb  vss vss npn13G2 Nx=1
 XQB128 nqb  nqb  vss vss npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
+* Dummies
+* ------------------------------------------------------------------------------
+
+* the layout's ring of 52 round the 12 x 12 block of Qa and Qb, every
+* terminal at vss; 52 is no Nx in use, so extraction keeps them as drawn
+XQD1   vss  vss  vss vss npn13G2 Nx=1
+XQD2   vss  vss  vss vss npn13G2 Nx=1
+XQD3   vss  vss  vss vss npn13G2 Nx=1
+XQD4   vss  vss  vss vss npn13G2 Nx=1
+XQD5   vss  vss  vss vss npn13G2 Nx=1
+XQD6   vss  vss  vss vss npn13G2 Nx=1
+XQD7   vss  vss  vss vss npn13G2 Nx=1
+XQD8   vss  vss  vss vss npn13G2 Nx=1
+XQD9   vss  vss  vss vss npn13G2 Nx=1
+XQD10  vss  vss  vss vss npn13G2 Nx=1
+XQD11  vss  vss  vss vss npn13G2 Nx=1
+XQD12  vss  vss  vss vss npn13G2 Nx=1
+XQD13  vss  vss  vss vss npn13G2 Nx=1
+XQD14  vss  vss  vss vss npn13G2 Nx=1
+XQD15  vss  vss  vss vss npn13G2 Nx=1
+XQD16  vss  vss  vss vss npn13G2 Nx=1
+XQD17  vss  vss  vss vss npn13G2 Nx=1
+XQD18  vss  vss  vss vss npn13G2 Nx=1
+XQD19  vss  vss  vss vss npn13G2 Nx=1
+XQD20  vss  vss  vss vss npn13G2 Nx=1
+XQD21  vss  vss  vss vss npn13G2 Nx=1
+XQD22  vss  vss  vss vss npn13G2 Nx=1
+XQD23  vss  vss  vss vss npn13G2 Nx=1
+XQD24  vss  vss  vss vss npn13G2 Nx=1
+XQD25  vss  vss  vss vss npn13G2 Nx=1
+XQD26  vss  vss  vss vss npn13G2 Nx=1
+XQD27  vss  vss  vss vss npn13G2 Nx=1
+XQD28  vss  vss  vss vss npn13G2 Nx=1
+XQD29  vss  vss  vss vss npn13G2 Nx=1
+XQD30  vss  vss  vss vss npn13G2 Nx=1
+XQD31  vss  vss  vss vss npn13G2 Nx=1
+XQD32  vss  vss  vss vss npn13G2 Nx=1
+XQD33  vss  vss  vss vss npn13G2 Nx=1
+XQD34  vss  vss  vss vss npn13G2 Nx=1
+XQD35  vss  vss  vss vss npn13G2 Nx=1
+XQD36  vss  vss  vss vss npn13G2 Nx=1
+XQD37  vss  vss  vss vss npn13G2 Nx=1
+XQD38  vss  vss  vss vss npn13G2 Nx=1
+XQD39  vss  vss  vss vss npn13G2 Nx=1
+XQD40  vss  vss  vss vss npn13G2 Nx=1
+XQD41  vss  vss  vss vss npn13G2 Nx=1
+XQD42  vss  vss  vss vss npn13G2 Nx=1
+XQD43  vss  vss  vss vss npn13G2 Nx=1
+XQD44  vss  vss  vss vss npn13G2 Nx=1
+XQD45  vss  vss  vss vss npn13G2 Nx=1
+XQD46  vss  vss  vss vss npn13G2 Nx=1
+XQD47  vss  vss  vss vss npn13G2 Nx=1
+XQD48  vss  vss  vss vss npn13G2 Nx=1
+XQD49  vss  vss  vss vss npn13G2 Nx=1
+XQD50  vss  vss  vss vss npn13G2 Nx=1
+XQD51  vss  vss  vss vss npn13G2 Nx=1
+XQD52  vss  vss  vss vss npn13G2 Nx=1
+* end dummies of the side-by-side rppd segments
+XRPD1  vss  vss  vss rppd  w=1u   l=49.77u
+XRPD2  vss  vss  vss rppd  w=1u   l=49.77u
+
+* ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
@@ -219,12 +282,4 @@ XCS   sense vss  cap_cmim w=10u l=10u
 * Strong, so that the loop starts while vdda ramps. A weak pull (0.45u/20u)
 * left it dead until the ramp ended, and it then overshot to 12 uA.
 XS5   pbias kick  vss  vss  sg13_hv_nmos w=1u   l=2u   as=0.4p ad=0.4p ps=2.8u pd=2.8u
-
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-
-Cw_nqb   nqb   vss 40f
-Cw_sense sense vss 2f
-Cw_kick  kick  vss 2f
 .ends kw_bias

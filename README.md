@@ -57,7 +57,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | kw_level_up, kw_level_down | spice/kw_level_*.spice | vddd to vdda and back |
 | kw_ptat, kw_core, kw_range, kw_top | spice/ | parents that only connect leaves (kw_ptat joins kw_opamp and kw_bias into the self-biased loop) |
 | kw_ctrl | rtl/kw_ctrl.sv, spice/kw_ctrl.spice | controller in SystemVerilog, run in ngspice through d_cosim |
-| layout | layout/cells.py, layout/draw.py, layout/opamp.py, layout/trim_dac.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp and kw_trim_dac |
+| layout | layout/cells.py, layout/draw.py, layout/opamp.py, layout/trim_dac.py, layout/bias.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp, kw_trim_dac and kw_bias |
 
 ## 2. Results
 
