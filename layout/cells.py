@@ -53,6 +53,15 @@ CELLS = [
     ("nmosHV_w2_l1", "nmosHV", {"w": "2u", "l": "1u"}),
     ("nmosHV_w1_l0p45", "nmosHV", {"w": "1u", "l": "0.45u"}),
     ("pmosHV_w1_l0p4", "pmosHV", {"w": "1u", "l": "0.4u"}),
+    ("rppd_w1_l49p77", "rppd", {"w": "1u", "l": "49.77u", "b": "0"}),
+    ("rsil_w0p5_l20p38", "rsil", {"w": "0.5u", "l": "20.38u", "b": "0"}),
+    ("rhigh_w2_l5p615", "rhigh", {"w": "2u", "l": "5.615u", "b": "0"}),
+    ("pmosHV_w2_l4", "pmosHV", {"w": "2u", "l": "4u", "ng": "1"}),
+    ("pmosHV_w0p45_l2", "pmosHV", {"w": "0.45u", "l": "2u", "ng": "1"}),
+    ("nmosHV_w0p45_l150", "nmosHV", {"w": "0.45u", "l": "150u", "ng": "1"}),
+    ("nmosHV_w0p45_l2", "nmosHV", {"w": "0.45u", "l": "2u", "ng": "1"}),
+    ("nmosHV_w1_l2", "nmosHV", {"w": "1u", "l": "2u", "ng": "1"}),
+    ("cmim_w10", "cmim", {"w": "10u", "l": "10u"}),
 ]
 
 
