@@ -34,7 +34,7 @@ benches: build/startup_lv_check.inc
 # drawn blocks: kit device cells, then the placed and strapped top cells
 layout: $(DRAWN_GDS)
 
-build/layout/cells/npn13G2_nx1.gds: layout/cells.py
+build/layout/cells/npn13G2_nx1.gds: layout/cells.py $(SPICE)
 	$(KLAYOUT_PYTHON) layout/cells.py build/layout/cells
 
 $(DRAWN_GDS) &: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.py)) build/layout/cells/npn13G2_nx1.gds $(SPICE)

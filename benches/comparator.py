@@ -49,7 +49,21 @@ def bit_source(name, bit):
     return f"v{name} {name}_drive 0 {{vddd*{level}}}"
 
 
-def netlist_lines(title, header, netlist, vth):
+# Starting guess of the loop at the generator's first operating point, which
+# is always at the corner's temperature: Qa's and Qb's diode voltages from the
+# typical-corner solution at 27 C, moved by their slopes between -40 and
+# 125 C (failure note 8.7). A guess only: the loop then solves
+# free, and the mirror unit's check catches a wrong state.
+LOOP_GUESS = {"v(ia)": (0.603, -1.53e-3), "v(ib)": (0.603, -1.53e-3), "v(xbias.xleaf.nqb)": (0.519, -1.80e-3)}
+
+
+def loop_nodesets(temp):
+    guesses = " ".join(f"{node}={volts + slope * (temp - 27):.4f}" for node, (volts, slope) in LOOP_GUESS.items())
+    return [f".nodeset v(pbias)={{vdd-0.9}} {guesses}",
+            ".nodeset v(xbias.xleaf.sense)={vdd} v(xbias.xleaf.kick)=0"]
+
+
+def netlist_lines(title, header, netlist, vth, temp):
     lines = [
         title,
         f".include {header}",
@@ -77,9 +91,9 @@ def netlist_lines(title, header, netlist, vth):
         ".param hold=0 pbias_high=0 pbias_low=0",
         ".if (hold == 0)",
         "xbias   ia ib pbias vdda 0 kw_ptat",
-        "* A start near pbias keeps most of the generator's operating points off",
-        "* the transient fallback, which doubles their run time.",
-        ".nodeset v(pbias)={vdd-0.9}",
+        "* A start near the loop's solution keeps the generator's operating points",
+        "* off the transient fallback, which doubles their run time or fails.",
+        *loop_nodesets(temp),
         ".else",
         "vhold   pbias 0 {pbias_high*1e-4 + pbias_low*1e-10}",
         ".endif",
@@ -90,8 +104,23 @@ def netlist_lines(title, header, netlist, vth):
         "* The bias loop's nodes move slowly under Newton. With the default 100",
         "* and 50 iterations an operating point fell back to ngspice's transient",
         "* one, whose short ramp left the loop unsettled (unit 4 % off at -40 C",
-        "* and 27 % off at 125 C in a temperature sweep).",
+        "* and 27 % off at 125 C in a temperature sweep). At a held pbias the",
+        "* first Newton pass of an operating point ends unconverged, and dynamic",
+        "* gmin stepping solves it, so that pass gets the default 100 iterations",
+        "* (failure note 8.7).",
+        ".if (hold == 0)",
         ".option itl1=1000 itl2=1000",
+        ".else",
+        ".option itl1=100 itl2=1000",
+        ".endif",
+        "",
+        "* pbias drives only gates, so the generator's analysis leaves out the",
+        "* comparator, its DAC and the level shifters and takes the mirror's tail",
+        "* unit to ground. With them in, its operating point took 11,664 Newton",
+        "* iterations and 34 s, against 2,256 and 3 s without (failure note 8.7).",
+        ".if (hold == 0)",
+        "vtail   itail 0 0",
+        ".else",
         "",
         "* trim code and cal through level shifters",
     ]
@@ -109,6 +138,7 @@ def netlist_lines(title, header, netlist, vth):
         "xdown  out out_low vddd 0 kw_level_down",
         "xbuf   decision out_low vddd 0 sg13g2_buf_1",
         "cflop  decision 0 2f",
+        ".endif",
         "",
         ".control",
         "save v(out) v(decision) v(vdda) v(vddd) v(vin) v(vth) v(pbias) v(tcel) v(cal_drive) i(vunit)",
@@ -137,7 +167,7 @@ def settle(temp, start_temp=None):
     # (-9.57143 from 27 stops at -30.4 C), so it is cut toward zero.
     step = math.trunc((temp - start_temp) / steps * 1e6) / 1e6
     return [f"dc temp {start_temp:g} {temp:g} {step:.10g}",
-            "let last = length(v(out)) - 1"], "[$&last]"
+            "let last = length(v(pbias)) - 1"], "[$&last]"
 
 
 def bias_check(label, temp, index=""):
@@ -213,7 +243,7 @@ def trip_lines(name, code, temp, vth, set_temp=False):
 
 
 def deck(header, netlist, temp):
-    lines = netlist_lines("kilnwatch comparator trim search", header, netlist, VTH_V)
+    lines = netlist_lines("kilnwatch comparator trim search", header, netlist, VTH_V, temp)
     lines += ["", "* the generator's bias, held from here on"]
     lines += generator_lines("generator", temp)
     lines += ["", "* search with both inputs on vth"]

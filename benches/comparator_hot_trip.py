@@ -34,7 +34,8 @@ PTAT_TOLERANCE = 0.1
 # from the corner's; a plain operating point at -40 C fell back to a
 # transient one. The search and the trip sweep hold its pbias.
 def deck(header, netlist, start_temp):
-    lines = comparator.netlist_lines("kilnwatch comparator hot trip", header, netlist, comparator.VTH_V)
+    lines = comparator.netlist_lines("kilnwatch comparator hot trip", header, netlist, comparator.VTH_V,
+                                     start_temp)
     for name, calibrated, tripped, vth in DIRECTIONS:
         lines += ["", f"* {name}: search at {calibrated} C, trip at {tripped} C", f"alterparam vth = {vth}"]
         lines += comparator.generator_lines(f"{name}_generator_cal", calibrated, start_temp)

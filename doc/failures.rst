@@ -780,6 +780,46 @@ the same way, each at a clock edge's mid-level (160.505 and 66.005 us). A larges
 the failing run, and the trapezoidal rule moved the ADC dip by 1.7 mV. The
 pulse clock stays.
 
+8.7 Generator operating point with the drawn blocks
+---------------------------------------------------
+
+With the extracted comparator, DAC, op-amp and bias leaf, ``signoff sim
+signoff/kilnwatch.toml comparator_hot_trip --corner typical --samples 6 -j
+4`` (2026-12-24, on the sources of the commit that brings this note) gave
+no value in four of six runs: the generator's first operating point at
+27 C, after ``reset``, failed dynamic and true gmin stepping and source
+stepping, and its transient fallback stopped with "timestep too small" at a
+Qb instance. The comparator testbench failed the same way in one of four
+typical runs. A copy of a failing run passed when the extracted leaf's dummy
+HBTs or its parasitic capacitors were taken out, or the leaf's schematic
+put in, so the fault lay in a generator operating point that converged
+only just, and whose outcome followed the matrix's order and the mismatch
+draw. A copy of a passing comparator run, with ``rusage`` after each
+analysis, spent 34 s and 11,664 Newton iterations in that operating point,
+of 53 s in all. The same operating point of kw_ptat and the mirror alone
+took 3 s and 2,256 iterations.
+
+Two bench changes mend it. The generator's analysis now starts from a
+nodeset of ia, ib and nqb at their typical-corner values, moved to the
+corner's temperature by their slopes, as well as pbias. And it leaves out
+the comparator, its DAC and the level shifters, which pbias, a node of
+gates only, does not see; the mirror's tail unit goes to ground in that
+analysis. With both, the same six hot-trip runs and four comparator runs
+(same commands) all gave values, every trim code and residual equal to
+the runs that passed before to four digits, at 67 and 28 s a run.
+
+Each operating point at a held pbias still spent about 1,000 of its 1,100
+to 3,200 iterations in a first Newton pass that did not converge, before
+dynamic gmin stepping solved it. ngspice's noopiter, which skips that pass,
+cut the operating points at -40 C to 126 to 205 iterations but raised those
+at 125 C to 2,146 to 4,161, and the run's time by 7 % only, so it is not
+used. The held analyses now give that first pass ngspice's default of 100
+iterations, and the generator's analysis keeps 1,000. The same runs then
+gave the same codes, offsets and residuals, at 48 s a hot-trip run and 22 s
+a comparator run, against 10.6 and 16.3 core-minutes for 20 and 60 runs in
+the CI run of 01829ae, when every block but the array and the mirror was a
+schematic.
+
 9. One-point trim
 =================
 

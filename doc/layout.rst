@@ -63,14 +63,29 @@ measures 325 x 13 um.
 4. Checks
 =========
 
-Each block has its own configuration of kind analog
-(``signoff/kw_bjt_array.toml``, ``signoff/kw_mirror.toml``) with the kit's DRC
-deck, LVS and one row on the block alone: the dVbe of the drawn groups at a
-3:1 current density, and the 3:2 ratio of the drawn mirror units. The front
-end's configuration simulates both blocks from their extracted netlists, so
-dvbe_sigma and every other row that holds them is judged on the extracted
-layout. A planted layout fault, ``tests/faults/diode_base_open.patch``, drops
-the base via of every diode-connected instance and must fail LVS.
+Each drawn block has its own configuration of kind analog,
+``signoff/kw_<block>.toml``, with the kit's DRC deck, LVS and one row on the
+block alone, listed in the table below.
+
+=================  ========================  ===================================================
+Block              Row                       Figure
+=================  ========================  ===================================================
+kw_bjt_array       array_dvbe                dVbe of the drawn groups at a 3:1 current density
+kw_mirror          mirror_ratio              3:2 ratio of the drawn mirror units
+kw_opamp           opamp_gain                DC gain, at least 70 dB
+kw_trim_dac        trim_dnl                  largest step error of the trim code, 0.5 LSB
+kw_comparator      comparator_decision       decision time, at most 2 us
+kw_bias            bias_leaf_ratio           ΔVbe across R over nf·VT·ln 24, 0.97 to 1.03
+=================  ========================  ===================================================
+
+The front end's configuration lists every drawn block, so each bench that
+holds one simulates it from its extracted netlist, and every row that holds
+it is judged on the drawn layout. Three planted layout faults must fail LVS:
+``tests/faults/diode_base_open.patch`` drops the base via of every
+diode-connected instance of the array, ``tests/faults/comparator_pair_crossed.patch``
+straps one half of the comparator's input pair to the wrong input, and
+``tests/faults/bias_qa_on_qb.patch`` straps one Qa instance to Qb's net
+(sections 8 and 9).
 
 5. Self-heating in the HBT blocks
 =================================
@@ -670,3 +685,23 @@ samples (about 16 %), and the row asks for at most 1.4 %. bias_dc at
 slow_cold (``--corner slow_cold``, same date) converges with the extracted
 Qa and Qb and their self-heating, at 1.0021 at −40 °C and 1.0126 at 125 °C,
 at the corner's own supply and at 1.62 V.
+
+9.5 Front-end testbenches and faults with the drawn leaf
+--------------------------------------------------------
+
+With the leaf drawn, the comparator and hot-trip testbenches lost values at
+the generator's operating point. Their generator analysis now starts from
+a nodeset of the loop's main nodes and leaves out the comparator, its DAC
+and the level shifters (failure note 8.7).
+
+The front end's circuit fault ``tests/faults/r_rsil_only.patch`` builds R of
+rsil alone in ``spice/kw_bias.spice``. With the leaf simulated from its
+layout, that edit reaches the model testbench only through a new drawing,
+so the fault's entry runs ``make layout`` after the patch. ``layout/cells.py``
+writes a kit cell for every resistor size in ``spice/``, and
+``layout/bias.py`` draws each segment of R at its own size, so the patched
+leaf of 1,016 um rsil segments is drawn and extracted like the real one. In
+a copy with the patch and ``make layout``, ``signoff sim
+signoff/kilnwatch.toml model --corner typical`` (2026-12-24) gave
+model_vbe_match 14.18 mV against its 0.5 mV limit, the figure the fault
+gave on the schematic leaf in the CI run of 01829ae (14.2 mV).

@@ -16,11 +16,8 @@ from trim_dac import cell_name
 # Devices that the drawing assumes
 # ------------------------------------------------------------------------------
 
-SEGMENTS = {
-    "rppd":  ("1u", "49.77u"),
-    "rsil":  ("0.5u", "20.38u"),
-    "rhigh": ("2u", "5.615u"),
-}
+# R's segments are drawn at the sizes in the netlist, each from its own
+# PCell (cells.py writes one for every resistor size in spice/).
 # end pad centre beyond the body, from each PCell
 PAD_OFFSET = {"rppd": 0.28, "rsil": 0.2, "rhigh": 0.28}
 CHAIN_MODELS = ("rppd", "rsil", "rhigh")
@@ -65,7 +62,7 @@ INNER = ["nqb", "sense", "kick", "ns1", "ns2", "ns3"]
 def read_devices():
     ports, devices = instances("kw_bias")
     npns, npn_dummies = Counter(), 0
-    segments, segment_dummies = [], 0
+    segments, segment_dummies = [], []
     mosfets, cap = {}, None
     for name, nets, model, params in devices:
         if model == "npn13G2":
@@ -77,14 +74,15 @@ def read_devices():
             else:
                 npns[base] += 1
         elif model in CHAIN_MODELS:
-            if (params.get("w"), params.get("l")) != SEGMENTS[model] or nets[2] != "vss":
-                raise SystemExit(f"kw_bias: {name} is no {'/'.join(SEGMENTS[model])} {model} segment")
+            if nets[2] != "vss" or "w" not in params or "l" not in params:
+                raise SystemExit(f"kw_bias: {name} is no {model} segment with w, l and its body on vss")
+            segment = (model, nets[0], nets[1], params["w"], params["l"])
             if nets[0] == nets[1] == "vss":
                 if model != "rppd":
                     raise SystemExit(f"kw_bias: dummy {name} is no rppd")
-                segment_dummies += 1
+                segment_dummies.append(segment)
             else:
-                segments.append((model, nets[0], nets[1]))
+                segments.append(segment)
         elif model in ("sg13_hv_pmos", "sg13_hv_nmos"):
             if START_UP.get(name) != (model, params.get("w"), params.get("l")):
                 raise SystemExit(f"kw_bias: no place for {name} {model} {params.get('w')}/{params.get('l')}")
@@ -102,12 +100,12 @@ def read_devices():
     missing = set(START_UP) - set(mosfets)
     if missing or cap is None:
         raise SystemExit(f"kw_bias: {sorted(missing) or CAP[0]} left the netlist")
-    if segment_dummies != 2:
-        raise SystemExit(f"kw_bias: {segment_dummies} dummy segments, one for each end expected")
+    if len(segment_dummies) != 2:
+        raise SystemExit(f"kw_bias: {len(segment_dummies)} dummy segments, one for each end expected")
     for name in ("XS1", "XS3"):
         if mosfets[name][2] != "vdda":
             raise SystemExit(f"kw_bias: {name} source is not vdda, no tie strap for it")
-    return ports, npns, npn_dummies, chain(segments), mosfets, cap
+    return ports, npns, npn_dummies, chain(segments), segment_dummies, mosfets, cap
 
 
 def chain(segments):
@@ -171,31 +169,31 @@ def draw_npn_block(canvas, tracks, cells, npns, dummies, y0):
 # R
 # ==============================================================================
 
-def segment_rows(order):
+def segment_rows(order, dummies):
     """rppd side by side with a dummy at each end, then each rsil with its rhigh."""
     rppd = [segment for segment in order if segment[0] == "rppd"]
     short = [segment for segment in order if segment[0] != "rppd"]
-    rows = [[("rppd", "vss", "vss")]] + [[segment] for segment in rppd] + [[("rppd", "vss", "vss")]]
-    for model, first, second in short:
-        if model == "rsil":
-            rows.append([(model, first, second)])
-        elif rows[-1][-1][0] == "rsil" and rows[-1][-1][2] == first:
-            rows[-1].append((model, first, second))
+    rows = [[dummies[0]]] + [[segment] for segment in rppd] + [[dummies[1]]]
+    for segment in short:
+        if segment[0] == "rsil":
+            rows.append([segment])
+        elif rows[-1][-1][0] == "rsil" and rows[-1][-1][2] == segment[1]:
+            rows[-1].append(segment)
         else:
-            raise SystemExit(f"kw_bias: rhigh from {first} follows no rsil")
+            raise SystemExit(f"kw_bias: rhigh from {segment[1]} follows no rsil")
     return rows
 
 
-def draw_segments(canvas, tracks, cells, order, y0):
+def draw_segments(canvas, tracks, cells, order, dummies, y0):
     """Each segment laid along x, each end taken up to a track of its net above the row."""
     y = y0
-    for row in segment_rows(order):
-        nets = list(dict.fromkeys(net for _, first, second in row for net in (first, second)))
+    for row in segment_rows(order, dummies):
+        nets = list(dict.fromkeys(net for segment in row for net in segment[1:3]))
         track_of = {net: y + 0.8 + index * TRACK_PITCH for index, net in enumerate(nets)}
         x = DEVICE_X + 0.5
-        for model, first, second in row:
-            w, l = (float(value[:-1]) for value in SEGMENTS[model])
-            device = cells[cell_name(model, *SEGMENTS[model])]
+        for model, first, second, w_text, l_text in row:
+            w, l = float(w_text[:-1]), float(l_text[:-1])
+            device = cells[cell_name(model, w_text, l_text)]
             canvas.cell.add(gdstk.Reference(device, (x, y), rotation=-math.pi / 2))
             pad_y = y - w / 2
             ends = (x - PAD_OFFSET[model], x + l + PAD_OFFSET[model])
@@ -274,16 +272,16 @@ def draw_small(canvas, tracks, cells, mosfets, cap):
 # ==============================================================================
 
 def draw(cells):
-    ports, npns, npn_dummies, order, mosfets, cap = read_devices()
+    ports, npns, npn_dummies, order, dummies, mosfets, cap = read_devices()
     canvas = Canvas("kw_bias")
     tracks = LabelledTracks(canvas)
 
     draw_chain(canvas, tracks, cells, mosfets)
     draw_small(canvas, tracks, cells, mosfets, cap)
-    segments_top = draw_segments(canvas, tracks, cells, order, BAND_SEGMENTS)
+    segments_top = draw_segments(canvas, tracks, cells, order, dummies, BAND_SEGMENTS)
     draw_npn_block(canvas, tracks, cells, npns, npn_dummies, segments_top + 3.0)
 
-    segment_nets = [net for _, first, second in order for net in (first, second)]
+    segment_nets = [net for segment in order for net in segment[1:3]]
     net_order = list(dict.fromkeys(PORTS + INNER + segment_nets))
     tracks.finish(-3.0, net_order, ports)
     return canvas.cell

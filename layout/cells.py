@@ -10,6 +10,7 @@ IHP's PCells are only reliable when they are written one at a time.
 
 import importlib
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -65,6 +66,20 @@ CELLS = [
 ]
 
 
+# Every resistor of a netlist in spice/ has its cell too, whatever its size,
+# so a changed segment is drawn from its own PCell by the next make layout.
+RESISTOR = re.compile(r"^X\S*(?:\s+\S+){3}\s+(rppd|rsil|rhigh)\s+w=(\S+)\s+l=(\S+)", re.M | re.I)
+
+
+def resistor_cells(spice_dir):
+    cells = {}
+    for netlist in sorted(spice_dir.glob("*.spice")):
+        for model, w, l in RESISTOR.findall(netlist.read_text()):
+            name = f"{model}_w{w[:-1]}_l{l[:-1]}".replace(".", "p")
+            cells[name] = (name, model, {"w": w, "l": l, "b": "0"})
+    return list(cells.values())
+
+
 def write(out_dir, file_name, pcell, params):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -80,7 +95,10 @@ def write(out_dir, file_name, pcell, params):
 def main():
     out_dir = Path(sys.argv[1])
     out_dir.mkdir(parents=True, exist_ok=True)
-    for file_name, pcell, params in CELLS:
+    listed = {file_name for file_name, _, _ in CELLS}
+    spice_dir = Path(__file__).resolve().parent.parent / "spice"
+    extra = [cell for cell in resistor_cells(spice_dir) if cell[0] not in listed]
+    for file_name, pcell, params in CELLS + extra:
         write(out_dir, file_name, pcell, params)
 
 

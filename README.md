@@ -11,10 +11,13 @@ temperature ranges. ΔVbe comes from a separate, uncompensated pair built from
 three rotating groups. Two continuous-time comparators choose the range, and a
 small controller on sg13g2_stdcell calibrates their offset after reset.
 
-Every analog block is transistors. The BJT array and the mirror bank are
-drawn in common centroid by a script from the kit's device cells, pass DRC
-and LVS, and are simulated from their extracted netlists in every bench that
-holds them. The other blocks are simulated from their schematics. A Python
+Every analog block is transistors. Six blocks are drawn by a script from the
+kit's device cells, their matched devices in common centroid: the BJT array,
+the mirror bank, the bias generator's leaf (Qa, Qb, R and the start-up), its
+op-amp, the range comparator and its trim DAC. Each passes DRC and LVS in its
+own configuration and is simulated from its extracted netlist in every bench
+that holds it. The compensation switches, the steering switches and the
+level shifters are simulated from their schematics. A Python
 error model (`model/`) takes its parameters from block simulations at each
 corner and sample and gives the temperature error of the read-out. The
 controller has a self-checking testbench and an Icarus reset test, and is
@@ -57,7 +60,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 | kw_level_up, kw_level_down | spice/kw_level_*.spice | vddd to vdda and back |
 | kw_ptat, kw_core, kw_range, kw_top | spice/ | parents that only connect leaves (kw_ptat joins kw_opamp and kw_bias into the self-biased loop) |
 | kw_ctrl | rtl/kw_ctrl.sv, spice/kw_ctrl.spice | controller in SystemVerilog, run in ngspice through d_cosim |
-| layout | layout/cells.py, layout/draw.py, layout/opamp.py, layout/trim_dac.py, layout/bias.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp, kw_trim_dac and kw_bias |
+| layout | layout/cells.py, layout/draw.py, layout/geometry.py, layout/opamp.py, layout/trim_dac.py, layout/comparator.py, layout/bias.py | kit device cells, then the drawn kw_bjt_array, kw_mirror, kw_opamp, kw_trim_dac, kw_comparator and kw_bias |
 
 ## 2. Results
 
@@ -171,8 +174,8 @@ job, the whole circuit from a supply ramp at the typical corner and 27 °C,
 and prints its figures (ready time, largest lv terminal voltage, supply
 current). The second passes the tests: it installs what is missing, runs the
 project's own tests, then `signoff run` whole on each configuration in
-`signoff/` (`kw_bjt_array.toml` and `kw_mirror.toml` for the drawn blocks,
-`kilnwatch.toml` for the front end).
+`signoff/` (one `kw_*.toml` for each drawn block, `kilnwatch.toml` for the
+front end).
 
 ```
 python3 -m pip install -r requirements.txt && make startup
