@@ -37,8 +37,12 @@ cdcref dcok 0 1n
 * start at -40 C fell back as well. The start-up itself is held by bias_dc.
 .nodeset v(pbias)={vdd-0.93}
 
-* options of the bias_dc bench, whose header gives the reason
-.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12
+* options of the bias_dc bench, whose header gives the reason, and
+* noopiter: an operating point from zero can meet a NaN in its first Newton
+* pass (the dummy HBTs, all terminals at vss), so the pass is skipped. Copies
+* of the 40 runs of the CI run of ddd0737 took 262 s against 584 s, every
+* current the same to 1.2e-7 (failure note 8.7).
+.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12 noopiter
 
 .control
 save vsense#branch ibb xbias.xleaf.nqb tcel dcok

@@ -43,7 +43,11 @@ cdcref dcok 0 1n
 * dead state, as in the bias_dc bench, whose header gives the reason for the
 * options
 .nodeset v(pbias)={vdd} v(pmir)={vdd} v(ia)=0 v(ib)=0
-.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12
+* noopiter: an operating point from zero can meet a NaN in its first
+* Newton pass (the dummy HBTs, all terminals at vss), so the pass is
+* skipped; at fast_hot, -40 C two runs then took 91 and 26 s against 114 and
+* 90 s with the same figures to 1e-7 (failure note 8.7).
+.option itl1=1000 itl2=1000 gminfactor=3 rshunt=1e12 noopiter
 
 .control
 save vprobe#branch pmir pbias dcok

@@ -145,33 +145,35 @@ Xswitch20  t4_20  t5_20  t6_20  en4 en5 en6 0 kw_comp_switch
 * Q0 is read off at 24 us and on at 55 us, 10 us after it has settled to
 * 1 uV. The table lists each run's end time, so that a transient that
 * stopped short is caught.
+* The netlist starts at the first HBT corner set and the units' timing,
+* so the first transient needs no reset: every reset sets the 20 replicas
+* up again, about 30 s of CPU (failure note 8.9).
+.param comp_start  = 0
+.param t_comp      = 25u
+.param vbic_cje    = 1.0
+.param vbic_cjc    = 1.0
+.param vbic_cjcp   = 1.0
+.param vbic_is     = 1.0
+.param vbic_ibei   = 1.0
+.param vbic_re     = 1.0
+.param vbic_rcx    = 1.0
+.param vbic_rbx    = 1.0
+.param vbic_tf     = 1.0
+.param sgp_mpa_cje = 1.0
+.param sgp_mpa_cjc = 1.0
+.param sgp_mpa_is  = 1.0
+.param sgp_mpa_bf  = 1.0
+.param sgp_mpa_re  = 1.0
+.param sgp_mpa_rb  = 1.0
+.param sgp_mpa_rc  = 1.0
+
 .control
 setplot new
 set store = $curplot
 set numdgt = 12
 set width = 400
 set height = 100
-alterparam comp_start = 0
-alterparam t_comp     = 25u
-
-* HBT corner set typ, every parameter of the kit's section
-alterparam vbic_cje    = 1.0
-alterparam vbic_cjc    = 1.0
-alterparam vbic_cjcp   = 1.0
-alterparam vbic_is     = 1.0
-alterparam vbic_ibei   = 1.0
-alterparam vbic_re     = 1.0
-alterparam vbic_rcx    = 1.0
-alterparam vbic_rbx    = 1.0
-alterparam vbic_tf     = 1.0
-alterparam sgp_mpa_cje = 1.0
-alterparam sgp_mpa_cjc = 1.0
-alterparam sgp_mpa_is  = 1.0
-alterparam sgp_mpa_bf  = 1.0
-alterparam sgp_mpa_re  = 1.0
-alterparam sgp_mpa_rb  = 1.0
-alterparam sgp_mpa_rc  = 1.0
-reset
+* HBT corner set typ, every parameter of the kit's section, set above
 save q1 vq1#branch q2 vq2#branch q3 vq3#branch q4 vq4#branch q5 vq5#branch q6 vq6#branch q7 vq7#branch q8 vq8#branch q9 vq9#branch q10 vq10#branch q11 vq11#branch q12 vq12#branch q13 vq13#branch q14 vq14#branch q15 vq15#branch q16 vq16#branch q17 vq17#branch q18 vq18#branch q19 vq19#branch q20 vq20#branch
 tran 1u 55u
 linearize

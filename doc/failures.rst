@@ -72,7 +72,7 @@ so the start-up was not the cause; note 3.9 gives the cause, which lay in
 the testbench. The start-up is back in kw_bias.
 
 1.6 dvbe_sigma on the extracted array (closed)
----------------------------------------------
+----------------------------------------------
 
 dvbe_sigma on the extracted array rose to 0.0569 mV (limit 0.06) from
 0.0321 mV between the CI runs of commits dfa90f9 and ddb7bd9, the same runs
@@ -722,7 +722,7 @@ Three other ways to cut CI's CPU time were tried and not kept:
   current in the next search, which started from the carried-over pbias.
 
 8.5 The bias loop solved again in every comparator analysis
-----------------------------------------------------------
+-----------------------------------------------------------
 
 In the CI run of fde5b20 the comparator and hot-trip testbenches took 58 and
 26 of the run's 243 core-minutes. A copy of slow_cold sample 3 of the
@@ -760,7 +760,7 @@ the two testbenches took 16.3 and 10.6 core-minutes, and the whole of
 ``.ci/run`` 168 against 243 in the run of fde5b20.
 
 8.6 A clock source with no breakpoints (not kept)
-------------------------------------------------
+-------------------------------------------------
 
 A copy of the start-up run at typical, -40 C, from the CI run of fde5b20
 took 158 s of CPU, with 7,863 accepted and 702 rejected steps. The 1 MHz
@@ -820,6 +820,74 @@ a comparator run, against 10.6 and 16.3 core-minutes for 20 and 60 runs in
 the CI run of 01829ae, when every block but the array and the mirror was a
 schematic.
 
+The CI run of commit ddd0737 with these changes still lost comparator run
+typical sample 20 in the generator's operating point. A deck of one
+npn13G2 with all terminals at 0 V and a resistor divider
+(``.temp 27``, the run's own header) prints "The temperature limiting
+function received NaN" in the first Newton pass and needs dynamic gmin
+stepping; the same device with its base at 1 V converges in 19 iterations.
+Every dummy HBT of the drawn array, leaf and DAC has all terminals at vss,
+so an operating point that starts from zero can meet the same NaN in its
+first pass.
+Without the leaf's dummies that generator operating point converged in 44
+iterations; with them it failed, and with noopiter it converged by gmin
+stepping in 2,438. Over the generator operating points of all 60
+comparator runs of that CI run (the decks cut after the generator), noopiter
+gave no failure against one, in 167,562 iterations against 154,115, so the
+generator's analysis now skips the first pass. The opamp and bias_sigma
+testbenches, whose slowest runs in that CI run fell to source stepping,
+skip it too: on copies of their run folders, the 40 bias_sigma runs took
+262 s of CPU against 584 s, and the opamp runs at fast_hot, -40 C 91 and
+26 s against 114 and 90 s, every current, gain and margin the same to 1e-7.
+It gave nothing on the model, core_match, dem_settle and vbe_spread runs,
+whose time lies in their transients.
+
+8.8 Two kit cell writers at once
+--------------------------------
+
+In the same CI run the planted fault comp_on_q1 gave no catch: its build,
+``make layout`` in a copy, failed in ``layout/cells.py`` with "No such file or
+directory: '/tmp/via_stack_code_pre.py'". The kit's PCell library writes a
+preprocessed module of that fixed name into the temporary folder when it is
+loaded and removes it again. Since the cells now follow every resistor size
+in ``spice/``, both fault builds wrote the cells at once, and one removed the
+other's file. ``layout/cells.py`` now loads the library with a temporary
+folder of its own. Two runs of it at once (``layout/cells.py`` into two
+folders, started together) then wrote all 36 cells each.
+
+8.9 CPU time with the drawn blocks
+----------------------------------
+
+``.ci/run`` on a clean clone of commit ddd0737, the first with the bias
+leaf, op-amp, comparator and DAC drawn, took 34 minutes of wall time and
+13,538 s (226 core-minutes) of user time, over the 200 that CI may use.
+Against the CI run of 01829ae (168), startup took 62 core-minutes against
+42.5, model 30 against 20, bias_sigma 11 (its slowest run 4.6 minutes in
+source stepping), comparator 20 against 16 and comparator_hot_trip 15
+against 11 (each figure read from the start and end times of the bench's
+run folders). A copy of one start-up run took 191 s of CPU without its 310
+dummy HBTs (226 of them the array's, in the schematic of 01829ae too)
+against 238 s with them, and the same with any one drawn block swapped for
+its schematic or without the extracted coupling capacitors, within 5 %:
+each dummy HBT, all terminals at vss, costs as much as an active one, and
+no single drawn block carries the growth.
+
+The benches changed, each with its figures equal to those of that CI run:
+the comparator testbenches as in failure note 8.7 (with KLU), noopiter in
+opamp and bias_sigma, the first HBT corner set of vbe_spread set in the
+netlist rather than by a ``reset`` that sets its 20 replicas up again (406 s
+of CPU a run against 436 s, the same ratio to six digits), and the model
+testbench's windows after the supply and after each unit step cut from 40
+and 45 us to 30 us, where the outputs had settled within 20.2 us (all 63
+runs of ``signoff sim signoff/kilnwatch.toml model --corner
+typical,slow_cold,fast_hot`` gave the same rows to seven digits, and two
+runs took about 7 % less CPU). Tried and not kept:
+the model testbench's largest step at 1 us (no gain), reltol of 1e-3 in
+vbe_spread (8 % less CPU), and ngspice's noopiter in the model, core_match,
+dem_settle and vbe_spread testbenches (no gain). The CPU times of this
+machine vary by up to half between two runs of the same deck at different
+hours, so each comparison above ran both decks at the same time.
+
 9. One-point trim
 =================
 
@@ -870,6 +938,31 @@ turns into a PTAT error of the same sign over the range. Holding the ranges
 that contain T_0 to read T_0 exactly at the mean X removed it, but left
 error curves of both signs, and slow_cold at T_0 = 50 C gave -3.07 to
 +2.55 C. The plain least-squares fit is kept.
+
+9.5 Trimmed error of two signs at slow_cold (open)
+--------------------------------------------------
+
+In the CI run of commit ddd0737, the first with the bias leaf, op-amp,
+comparator and DAC drawn, temperature_error_trimmed gave 2.47 C at
+slow_cold (mean + 3 sigma of 20 samples) against its 1.5 C limit; typical
+and fast_hot stayed within it. No sample's error passed 1.03 C. The row takes
+each sample's largest error over the grid with its sign, and the trimmed
+slow_cold curve has two peaks of opposite sign and near-equal size: the
+corner's run without mismatch gives +0.67 C near 83 C, and samples 5 and 7
+give -0.67 and -0.59 C near 103 C, before the 0.31 C of the noise and T_0
+terms is added in the direction of the peak. So 18 samples gave +0.80 to
++1.03 C and two gave -0.97 and -0.89 C, and the sigma of a figure that takes
+one of two signs is about half their distance. In the CI run of 01829ae the
+mean - 3 sigma to mean + 3 sigma band of the row lay within +0.73 to
++1.16 C at all three corners. The drawn blocks
+draw their mismatch under new device names, so every sample of this run is
+a new draw, and sample 7 carries the largest dVbe term of the set (-0.39 C,
+from the extracted array's one draw a group, failure note 1.6).
+
+The row stands in signoff/pending with this figure. The figure is the
+bench's own, and a figure that judges the band at each temperature, rather
+than the signed worst point of each sample, is the open fix; the limit and
+the 3 sigma statistic stay as they are.
 
 10. Bias current mismatch
 =========================

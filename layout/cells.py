@@ -11,7 +11,9 @@ IHP's PCells are only reliable when they are written one at a time.
 import importlib
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -19,8 +21,15 @@ sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python
 
 import klayout.db as db  # noqa: E402
 
-# registers the kit's PCell library SG13_dev
-importlib.import_module("sg13g2_pycell_lib")
+# registers the kit's PCell library SG13_dev. Its loader writes and removes a
+# preprocessed module of a fixed name in the temporary folder, so two runs at
+# once (two fault builds) each get a folder of their own (failure note 8.8).
+tempfile.tempdir = tempfile.mkdtemp(prefix="kw_cells_")
+try:
+    importlib.import_module("sg13g2_pycell_lib")
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 # ------------------------------------------------------------------------------
 # Cells: file name, PCell, parameters

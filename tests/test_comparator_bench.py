@@ -272,6 +272,27 @@ def test_generator_runs_first_and_every_later_analysis_holds_its_pbias():
     assert "$&pbiashigh" in control and "$&pbiaslow" in control
 
 
+def test_generator_analysis_leaves_out_the_comparator_and_shifters():
+    text = comparator.deck("/run/header.spice", "/run/cells.spice", 27)
+    netlist = text.split(".control")[0]
+    blocks = re.findall(r"(?ms)^\.if \(hold == 0\)\n(.*?)^\.else\n(.*?)^\.endif", netlist)
+    live = "".join(block[0] for block in blocks)
+    held = "".join(block[1] for block in blocks)
+    outside = re.sub(r"(?ms)^\.if \(hold == 0\)\n.*?^\.endif\n", "", netlist)
+    def instances(text, cell):
+        return re.findall(rf"(?m)^x\S*\s.*\s{cell}$", text)
+    for cell in ("kw_range", "kw_level_up", "kw_level_down"):
+        assert instances(held, cell) and not instances(live, cell) and not instances(outside, cell)
+    assert "vtail   itail 0 0" in live and instances(outside, "kw_mirror")
+
+
+def test_loop_guess_follows_the_corner_temperature():
+    # 0.603 V at 27 C, -1.53 mV/K on ia and ib, -1.80 mV/K on nqb
+    assert "v(ia)=0.6030 v(ib)=0.6030 v(xbias.xleaf.nqb)=0.5190" in comparator.loop_nodesets(27)[0]
+    assert "v(ia)=0.7055 v(ib)=0.7055 v(xbias.xleaf.nqb)=0.6396" in comparator.loop_nodesets(-40)[0]
+    assert "v(ia)=0.4531 v(ib)=0.4531 v(xbias.xleaf.nqb)=0.3426" in comparator.loop_nodesets(125)[0]
+
+
 @pytest.mark.parametrize("pbias", [0.619275123456, 1.0999999999, 0.60000000004, 0.9876543210987])
 def test_held_pbias_keeps_a_tenth_of_a_nanovolt_through_six_printed_digits(pbias):
     high = math.floor(pbias * 1e4)
