@@ -43,20 +43,16 @@ SETTLE_V    = 20e-6                 # V, largest drift of an output over SETTLE_
 
 # Units are only switched in, one group after the other, because released
 # tie nodes recharge slowly and Vbe creeps. name: (units, phase, start, read)
-# In the CI run of commit ddd0737 (windows of 40 and 45 us), vbe came within
-# 5 uV of its reading at most 20.2 us after the supply or a unit step, and no
-# output moved by more than 1.2 uV over the last 20 us of those windows, so
-# they are 30 us; the rotation steps keep 25 us (failure note 8.9).
 SEQUENCE = {
-    "off":  (0, 0, 0.0,    30e-6),
-    "u4":   (4, 0, 30e-6,  60e-6),
-    "u5":   (5, 0, 60e-6,  90e-6),
-    "u6":   (6, 0, 90e-6,  120e-6),
-    "u6p1": (6, 1, 120e-6, 145e-6),
-    "u6p2": (6, 2, 145e-6, 170e-6),
+    "off":  (0, 0, 0.0,    40e-6),
+    "u4":   (4, 0, 40e-6,  85e-6),
+    "u5":   (5, 0, 85e-6,  130e-6),
+    "u6":   (6, 0, 130e-6, 175e-6),
+    "u6p1": (6, 1, 175e-6, 200e-6),
+    "u6p2": (6, 2, 200e-6, 225e-6),
 }
 SETTINGS = tuple(SEQUENCE)
-GROUP_START = {"en4": 30e-6, "en5": 60e-6, "en6": 90e-6}
+GROUP_START = {"en4": 40e-6, "en5": 85e-6, "en6": 130e-6}
 
 PROBES = ("v(tcel)", "v(vbe)", "v(vbe1)", "v(vbe2)", "i(vq0)", "i(vt4)", "i(vt5)", "i(vt6)",
           "v(tie4)", "v(tie5)", "v(tie6)", "v(ib)", "v(xbias.xleaf.nqb)")

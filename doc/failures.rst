@@ -873,18 +873,28 @@ each dummy HBT, all terminals at vss, costs as much as an active one, and
 no single drawn block carries the growth.
 
 The benches changed, each with its figures equal to those of that CI run:
-the comparator testbenches as in failure note 8.7 (with KLU), noopiter in
-opamp and bias_sigma, the first HBT corner set of vbe_spread set in the
-netlist rather than by a ``reset`` that sets its 20 replicas up again (406 s
-of CPU a run against 436 s, the same ratio to six digits), and the model
-testbench's windows after the supply and after each unit step cut from 40
-and 45 us to 30 us, where the outputs had settled within 20.2 us (all 63
-runs of ``signoff sim signoff/kilnwatch.toml model --corner
-typical,slow_cold,fast_hot`` gave the same rows to seven digits, and two
-runs took about 7 % less CPU). Tried and not kept:
-the model testbench's largest step at 1 us (no gain), reltol of 1e-3 in
-vbe_spread (8 % less CPU), and ngspice's noopiter in the model, core_match,
-dem_settle and vbe_spread testbenches (no gain). The CPU times of this
+the comparator testbenches as in failure note 8.7, noopiter in opamp and
+bias_sigma, and the first HBT corner set of vbe_spread set in the netlist
+rather than by a ``reset`` that sets its 20 replicas up again (406 s of CPU
+a run against 436 s, the same ratio to six digits).
+
+Two changes went through the CI run of commit 7871986 and were taken back.
+KLU in the comparator testbenches, which had given the same trip points to
+10 nV on two runs at 25 % less CPU, left 4 of the 60 comparator runs and 3
+of the 20 hot-trip runs without a value: an operating point at a held
+pbias, or the first point of a trip sweep, fell to the transient fallback
+and stopped at a DAC HBT. The four failing comparator decks passed with the
+default solver, with itl1 at 100 or at 1,000. The model testbench's windows
+after the supply and each unit step, cut from 40 and 45 us to 30 us where
+the outputs of the real circuit had settled within 20.2 us (all 63 runs the
+same rows to seven digits, about 7 % less CPU), left the planted fault
+r_rsil_only without a catch: its fast_hot run stopped on the settling
+check, vbe1 still moving 25.8 uV over the last 5 us at 125 C, and a bench
+that stops is no catch. That run took 211 core-minutes and 30.5 minutes.
+Tried and not kept before it: the model testbench's largest step at 1 us
+(no gain), reltol of 1e-3 in vbe_spread (8 % less CPU), and ngspice's
+noopiter in the model, core_match, dem_settle and vbe_spread testbenches
+(no gain). The CPU times of this
 machine vary by up to half between two runs of the same deck at different
 hours, so each comparison above ran both decks at the same time.
 
