@@ -878,6 +878,14 @@ bias_sigma, and the first HBT corner set of vbe_spread set in the netlist
 rather than by a ``reset`` that sets its 20 replicas up again (406 s of CPU
 a run against 436 s, the same ratio to six digits).
 
+In the CI run of commit e2ac698, after both were taken back, every
+comparator run gave a value, and hot-trip run typical sample 20 gave none:
+the generator's first operating point at 27 C, where its temperature sweep
+starts, failed gmin and source stepping with noopiter and the loop's
+nodeset, and its transient fallback stopped at a Qb instance. The row stands
+in signoff/pending with the other 19 runs' figures. That run took 34 minutes
+and 13,621 s (227 core-minutes) of user time.
+
 Two changes went through the CI run of commit 7871986 and were taken back.
 KLU in the comparator testbenches, which had given the same trip points to
 10 nV on two runs at 25 % less CPU, left 4 of the 60 comparator runs and 3
