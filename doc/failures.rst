@@ -546,6 +546,24 @@ schematic, the drawn leaf gives 57.09 degrees at 125 C and 65.48 at -40 C
 (same command with ``--corner slow_cold``, same date), 7 degrees above the
 row's 50. The figures stand as results of the drawn leaf.
 
+6.11 Largest lv terminal voltage in the start-up run (open)
+-----------------------------------------------------------
+
+The row lv_stress, the largest voltage across any terminal pair of an lv
+device during the whole-circuit start-up, gave 1.262 V at typical, -40 C in
+the CI run of commit e2ac698, against 1.104 V (slow_cold,
+-40 C) in the CI run of 01829ae, when the op-amp and the comparators were
+schematics with estimated wire loads. The row asks for at most 1.3 V, so it
+is met with 38 mV to spare instead of 196 mV. A copy of that run that prints every
+checked pair gave the largest across the input pair of comparator 1, from
+its tail (ic1) to its first-stage output trim_down, 1.262 V, and the same
+pair of comparator 2 1.170 V; every op-amp pair stays at 1.01 V or less.
+Both comparators and the DAC that loads trim_down are now simulated from
+their extracted netlists. The moment in the run at which that pair peaks,
+and so the cause, was not traced in this session: the run keeps only the
+figures, not the waveforms. It is the next step, with a copy of the run
+saving ic1 and trim_down.
+
 7. Error model
 ==============
 
@@ -884,7 +902,10 @@ the generator's first operating point at 27 C, where its temperature sweep
 starts, failed gmin and source stepping with noopiter and the loop's
 nodeset, and its transient fallback stopped at a Qb instance. The row stands
 in signoff/pending with the other 19 runs' figures. That run took 34 minutes
-and 13,621 s (227 core-minutes) of user time.
+and 13,621 s (227 core-minutes) of user time. The CI run of commit 5c68ce4,
+with that row pending, ended SIGNOFF OPEN with the same figures in every
+row, in 31 minutes and 12,183 s (203 core-minutes): still over the 200 that
+CI may use, an open item.
 
 Two changes went through the CI run of commit 7871986 and were taken back.
 KLU in the comparator testbenches, which had given the same trip points to

@@ -65,12 +65,30 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 01829ae, copied unchanged.
-The verdict of that run was `SIGNOFF OPEN`. kw_bjt_array and kw_mirror are
-simulated from their extracted layouts in every bench that holds them, and
-the other blocks from their schematics (signoff writes "on the schematic"
-for every row because at least one block of each bench is a schematic). So
-dvbe_sigma, core_match and dem_settle are figures of the extracted array.
+as run by `.ci/run` on a clean clone of commit 5c68ce4, copied unchanged.
+The verdict of that run was `SIGNOFF OPEN`: every item that failed stands in
+`signoff/pending`. The CPU time of that run is over the limit that CI has
+(section 3).
+
+Six blocks are simulated from their extracted layouts in every bench that
+holds them, and four small switch and level-shifter blocks from their
+schematics. signoff writes "on the schematic" for every row whose bench
+holds at least one schematic block. The table below gives, for each bench,
+which blocks are extracted.
+
+| Benches | Extracted (drawn) | Schematic |
+|---|---|---|
+| function, core_match | kw_opamp, kw_bias, kw_mirror, kw_bjt_array | kw_comp_switch, kw_steer |
+| vbe_spread | kw_opamp, kw_bias, kw_mirror, kw_bjt_array | kw_comp_switch |
+| dem_settle | kw_opamp, kw_bias, kw_mirror, kw_bjt_array | kw_comp_switch, kw_steer, kw_level_up |
+| model | kw_opamp, kw_bias, kw_mirror, kw_bjt_array | kw_comp_switch, kw_steer |
+| opamp, bias_dc, bias_startup, bias_restart, bias_sigma | kw_opamp, kw_bias, kw_mirror | none |
+| comparator, comparator_hot_trip | kw_comparator, kw_trim_dac, kw_opamp, kw_bias, kw_mirror | kw_level_up, kw_level_down |
+| startup, vth_ramp, calibration | all six | kw_comp_switch, kw_steer, kw_level_up, kw_level_down |
+
+So dvbe_sigma, core_match and dem_settle are figures of the extracted
+array, the bias rows and the phase margin are figures of the extracted loop,
+and the comparator rows are figures of the extracted comparator and DAC.
 The model rows come from the error model, whose parameters are block
 simulations of the same corner and sample. The rows after the flow rows are
 the project's own.
@@ -80,20 +98,20 @@ the project's own.
 | dVbe at 27 C, typical corner (nf*kT/q*ln3 = 28.93 mV, +-1 %) | at least 28.64, at most 29.22 | 29.08 | mV | typical temp=27 | 29.08 | 29.08 | met on the schematic |
 | dVbe / T at -40 C, every corner (nf(T)*k/q*ln3 = 95.41 uV/K, +-1 %) | at least 94.45, at most 96.36 | 95.81 | uV/K | slow_cold temp=-40 | 95.793 | 95.81 | met on the schematic |
 | dVbe / T at 125 C, every corner (nf(T)*k/q*ln3 = 97.79 uV/K, +-1 %) | at least 96.81, at most 98.77 | 98.517 | uV/K | slow_cold temp=125 | 98.501 | 98.517 | met on the schematic |
-| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.49545 |  | slow_cold temp=27 sample 2 | 0.41719 | 0.49545 | met on the schematic |
-| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.49545 |  | slow_cold temp=27 sample 2 | 0.41719 | 0.49545 | met on the schematic (stretch) |
-| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.040892 | mV | typical temp=27, sigma of 20 samples | 0.040892 | 0.040892 | met on the schematic |
-| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.1949 | mV | slow_cold sample 18 | 0.0616 | 1.1949 | met on the schematic |
-| comparator offset before calibration, reported | no limit | 1.5103 | mV | typical sample 1 | 0.5135 | 4.4432 | measured on the schematic (stretch) |
+| Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic |
+| Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic (stretch) |
+| dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.062096 | mV | typical temp=27, sigma of 20 samples | 0.062096 | 0.062096 | missed on the schematic |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.2088 | mV | slow_cold sample 19 | 0.0366 | 1.2088 | met on the schematic |
+| comparator offset before calibration, reported | no limit | 3.6381 | mV | typical sample 1 | 0.2126 | 5.4882 | measured on the schematic (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
-| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.1044 | V | slow_cold temp=-40 | 0.84787 | 1.1044 | met on the schematic |
-| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8218 | uA | typical temp=27 | 9.8218 | 9.8218 | met on the schematic |
-| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 58.71 | deg | slow_cold temp=125 | 58.71 | 67.077 | met on the schematic |
-| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 58.71 | deg | slow_cold temp=125 vdd=1.62 | 58.71 | 67.077 | met on the schematic |
-| PTAT current within 1 % of final after the supply ramp | at most 100 | 13.428 | us | fast_hot temp=125 | 12.596 | 13.428 | met on the schematic |
-| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 | 0.2409 | mV | fast_hot | 0.0359 | 0.2409 | met on the schematic |
-| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 | -4.0119 | C | slow_cold, 3sigma of 20 samples | -4.0119 | 3.5988 | missed on the schematic |
-| temperature error, stretch goal (model) | at least -1.5, at most 1.5 | -4.0119 | C | slow_cold, 3sigma of 20 samples | -4.0119 | 3.5988 | missed on the schematic (stretch) |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.2621 | V | typical temp=-40 | 0.84435 | 1.2621 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8518 | uA | typical temp=27 | 9.8518 | 9.8518 | met on the schematic |
+| bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 57.007 | deg | typical temp=125 | 57.007 | 65.479 | met |
+| bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 57.013 | deg | typical temp=125 vdd=1.62 | 57.013 | 65.479 | met |
+| PTAT current within 1 % of final after the supply ramp | at most 100 | 13.458 | us | fast_hot temp=125 | 12.747 | 13.458 | met |
+| model Vbe against the transistors at -40, 27 and 125 C | at most 0.5 | 0.2389 | mV | fast_hot | 0.0359 | 0.2389 | met on the schematic |
+| temperature error -40 to 125 C, typical-corner coefficients, 3 sigma of mismatch (model) | at least -3, at most 3 | -3.9141 | C | slow_cold, 3sigma of 20 samples | -3.9141 | 3.4439 | missed on the schematic |
+| temperature error, stretch goal (model) | at least -1.5, at most 1.5 | -3.9141 | C | slow_cold, 3sigma of 20 samples | -3.9141 | 3.4439 | missed on the schematic (stretch) |
 | self-checking bench around the comparator model, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 | 797.83 | ns | typical | 797.83 | 797.83 | met |
@@ -101,62 +119,66 @@ the project's own.
 | routing, antenna and placement violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
-| time from a dem_step edge until vbe2 - vbe1 stays within 10 uV of its settled value, 2 pF on vbe, vbe1 and vbe2, worst edge of a rotation | at most 20 | 0.745 | us | slow_cold temp=-40 | 0.3959 | 0.745 | met on the schematic |
-| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.0899 | mV | typical temp=27 | 0.0899 | 0.0899 | met on the schematic |
-| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.987 | mV | typical temp=27 | 0.987 | 0.987 | met on the schematic |
-| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 | 1.3372 | mV | typical sample 19 | 0.1873 | 1.3372 | met on the schematic |
-| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | met on the schematic |
-| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 1.1622 | C | fast_hot, 3sigma of 20 samples | 0.725 | 1.1622 | missed on the schematic (stretch) |
-| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every corner at its own supply | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 | 0.99872 | 1.0093 | met on the schematic |
-| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0093 |  | slow_cold temp=125 vdd=1.62 | 0.99872 | 1.0093 | met on the schematic |
-| bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 5.4727 | us | typical temp=125 | 3.8016 | 5.4727 | met on the schematic |
-| PTAT branch current, sigma over mean of 20 mismatch samples, both temperature ends | at most 0.014 | 0.011254 |  | typical temp=-40, sigma/mean of 20 samples | 0.0093839 | 0.011254 | met on the schematic |
+| time from a dem_step edge until vbe2 - vbe1 stays within 10 uV of its settled value, 2 pF on vbe, vbe1 and vbe2, worst edge of a rotation | at most 20 | 0.7442 | us | slow_cold temp=-40 | 0.3979 | 0.7442 | met on the schematic |
+| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1315 | mV | typical temp=27 | 0.1315 | 0.1315 | met on the schematic |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9129 | mV | typical temp=27 | 0.9129 | 0.9129 | met on the schematic |
+| comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 |  | mV |  |  |  | not measured |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 2.4723 | C | slow_cold, 3sigma of 20 samples | -0.98469 | 2.4723 | missed on the schematic |
+| temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 2.4723 | C | slow_cold, 3sigma of 20 samples | -0.98469 | 2.4723 | missed on the schematic (stretch) |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every corner at its own supply | at least 0.96, at most 1.04 | 1.0149 |  | fast_hot temp=125 | 1.002 | 1.0149 | met |
+| bias loop from a plain .op started dead, dVbe across R / (nf*VT*ln24), every process corner at 1.62 V | at least 0.96, at most 1.04 | 1.0148 |  | fast_hot temp=125 vdd=1.62 | 1.002 | 1.0148 | met |
+| bias current back within 1 % of its value before a 20 us dip of vdda to 0 V, time from the supply's return | at most 100 | 5.9832 | us | fast_hot temp=125 | 3.8402 | 5.9832 | met |
+| PTAT branch current, sigma over mean of 20 mismatch samples, both temperature ends | at most 0.014 | 0.010599 |  | typical temp=-40, sigma/mean of 20 samples | 0.008936 | 0.010599 | met |
 
-The drawn blocks' own configurations passed whole in the same run
-(`SIGNOFF PASS kw_bjt_array`, DRC, LVS, the layout fault caught;
-`SIGNOFF PASS kw_mirror`). All three planted faults of the front end were
-caught: compensation wired to Q1 (function_typical), the PTAT resistor built
-of rsil alone (model_vbe_match, 14.2 mV) and a SAR that clears the wrong bit
-(logic_bench).
+The six drawn blocks' own configurations passed whole in the same run
+(`SIGNOFF PASS` for kw_bias, kw_bjt_array, kw_comparator, kw_mirror,
+kw_opamp and kw_trim_dac: the kit's DRC with zero errors, LVS matched, the
+block's own row, and the layout faults of the array, the comparator and the
+bias leaf caught). All three planted faults of the front end were caught:
+compensation wired to Q1 (function_typical), the PTAT resistor built of rsil
+alone, drawn by `make layout` (model_vbe_match), and a SAR that clears the
+wrong bit (logic_bench).
 
-Every transistor, logic and flow row is met at every corner it names.
-temperature_error is missed at both crossed corners and is held out of reach
-in the specification's limits, with the three attempts of failure note 7.4
-in `doc/attempts/`. It stands in `signoff/pending` with its best figure. The
-stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
-are missed, and vbe_spread_stretch is now met. Runs at corners outside the
-locked set are recorded in doc/crossings.rst. bias_dc at the weak_start
-crossing, 125 C, which gave no figure after the bias re-sizing, gives 1.0070
-with the testbench's gmin steps of 10 (failure note 10.3).
+Every other transistor, logic and flow row is met at every corner it names.
+Four rows stand in `signoff/pending` with their figures:
+temperature_error, missed at both crossed corners and held out of reach in
+the specification's limits with the three attempts of failure note 7.4 in
+`doc/attempts/`; dvbe_sigma, 0.0621 mV against 0.06 on the extracted array,
+a limitation of signoff's extraction (failure note 1.6), with 0.0117 mV on
+the schematic array standing in; temperature_error_trimmed, 2.47 °C at
+slow_cold from a per-sample figure that takes two signs there while no
+sample's error passes 1.03 °C (failure note 9.5); and comparator_hot_trip,
+one run of 20 without a value (failure note 8.9). The stretch rows
+temperature_error_stretch and temperature_error_trimmed_stretch are missed,
+and vbe_spread_stretch is met. Runs at corners outside the locked set are
+recorded in doc/crossings.rst.
 
 The read-out error from the same run (`python3 -m model.summary` on its
-model runs) is given below without and with the
-one-point trim at 50 °C (mean ± 3σ of 20 samples, model, °C). The trimmed
-figures include the noise frozen into the trim by 36 reads and a ±0.1 °C
-error of the trim temperature, both estimates. The last column uses
-coefficients fitted with the compensation off and is printed without a
-limit.
+model runs) is given below without and with the one-point trim at 50 °C
+(mean ± 3σ of 20 samples, model, °C). The trimmed figures include the noise
+frozen into the trim by 36 reads and a ±0.1 °C error of the trim
+temperature, both estimates. The last column uses coefficients fitted with
+the compensation off and is printed without a limit.
 
 | Corner | Untrimmed | Trimmed | Trimmed, compensation off |
 |---|---|---|---|
-| typical | −1.29 to +1.59 | +0.73 to +1.00 | +0.55 to +0.82 |
-| slow_cold | −4.01 to −2.45 | +0.78 to +1.06 | −0.69 to +1.74 |
-| fast_hot | +2.00 to +3.60 | +0.75 to +1.16 | +0.58 to +1.13 |
+| typical | −1.526 to +1.724 | +0.675 to +1.083 | +0.481 to +0.938 |
+| slow_cold | −3.914 to −2.608 | −0.985 to +2.472 | −1.112 to +2.042 |
+| fast_hot | +1.857 to +3.444 | +0.672 to +1.268 | +0.542 to +1.086 |
 
 The trim removes most of the resistor and HBT corner terms that the
-compensation was built to reduce. What the compensation still buys after a
-trim is a smaller spread at slow_cold (+1.74 °C worst without it against
-+1.06 °C with it), while at typical and fast_hot the figure without it is
-0.03 to 0.2 °C smaller.
+compensation was built to reduce. At slow_cold the trimmed curve has peaks
+of both signs, so the band of the signed worst error per sample is wide
+there (failure note 9.5).
 
-dvbe_sigma is 0.041 mV on the extracted array in this run, against
-0.0196 mV on the schematic array (`signoff sim signoff/kilnwatch.toml
-core_match --corner typical --schematic --samples 20` on commit 4381bd7),
-because signoff's extraction writes each rotated group as one device with
-one mismatch draw (failure note 1.6). A single rotation phase of ΔVbe has a
-σ of 0.9 to 1.3 mV on the schematic array and 2.3 to 2.9 mV on the
-extracted one, so a reading averages the three phases (datasheet, section
-3.4).
+dvbe_sigma is 0.0621 mV on the extracted array in this run, against
+0.0117 mV on the schematic array (`signoff sim signoff/kilnwatch.toml
+core_match --corner typical --schematic --samples 20` on the sources of
+commit ddd0737, whose circuits are those of this run), because signoff's
+extraction writes each rotated group as one device with one mismatch draw
+(failure note 1.6). A single rotation phase of ΔVbe has a σ of 0.8 to
+1.1 mV on the schematic array, so a reading averages the three phases
+(datasheet, section 3.4).
 
 ## 3. Running it
 
@@ -199,34 +221,40 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` on a clean clone of commit 01829ae took 1408 s (23 minutes) of
-wall time and 10088 s (168 core-minutes) of user time on the 8-core machine,
-under the 200 core-minutes that CI aims at; on a machine of 2 cores that
-user time is about 85 minutes of wall time (an estimate: the user time
-halved), under the 120 that CI has. The run of fde5b20 before it took 2002 s
-and 14577 s (243 core-minutes); the benches that did not change took 8 to 15
-% more CPU time there than here (vbe_spread 50.0 against 46.2 core-minutes,
-model 23.4 against 20.4). The comparator and hot-trip testbenches now solve
-the bias generator once at each temperature and hold its pbias in every
-later analysis (failure note 8.5), which took them from 57.7 and 25.8
-core-minutes in that run to 16.3 and 10.6. The table below gives each
-bench's share in the run of 01829ae, read from the start and end times of
-its run folders (one ngspice thread a run, so a run's wall time is close to
-its CPU time).
+`.ci/run` on a clean clone of commit 5c68ce4 took 31 minutes of wall time
+and 12183 s (203 core-minutes) of user time on the 8-core
+machine, over the 200 core-minutes that CI may use: on a machine of 2 cores
+it would take about 102 minutes (an estimate: the user time
+halved), under the 120 that CI has but not well under. The run of commit
+01829ae, before the bias leaf, op-amp, comparator and DAC were drawn, took
+168 core-minutes. The growth and what was tried against it are in failure
+notes 8.7 to 8.9: each dummy HBT of the drawn blocks costs as much CPU as an
+active one, and no single drawn block carries the growth. The CPU times of
+this machine vary by up to half between two runs of one deck at different
+hours. The table below gives each bench's share in the run of 5c68ce4,
+read from the start and end times of its run folders (one ngspice thread a
+run, so a run's wall time is close to its CPU time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| vbe_spread | 6 | 46.2 | 8.1 |
-| startup | 16 | 42.5 | 3.3 |
-| model | 63 | 20.4 | 0.6 |
-| comparator | 60 | 16.3 | 0.9 |
-| comparator_hot_trip | 20 | 10.6 | 0.7 |
-| opamp | 12 | 6.1 | 2.9 |
-| core_match | 20 | 4.6 | 0.3 |
-| dem_settle | 6 | 4.0 | 0.7 |
-| vth_ramp, calibration | 2 | 6.9 | 3.9 |
-| bias_sigma, bias_dc, bias_restart, bias_startup, function | 71 | 7.0 | 0.6 |
-| flow, logic, faults, drawn blocks, tests | | about 3 | |
+| startup | 16 | 56.9 | 4.3 |
+| vbe_spread | 6 | 46.1 | 7.9 |
+| model | 63 | 26.2 | 0.7 |
+| comparator | 60 | 21.1 | 1.0 |
+| comparator_hot_trip | 20 | 14.7 | 4.4 |
+| core_match | 20 | 6.7 | 0.4 |
+| dem_settle | 6 | 5.5 | 1.0 |
+| vth_ramp | 1 | 5.5 | 5.5 |
+| opamp | 12 | 5.3 | 1.8 |
+| bias_sigma | 40 | 4.7 | 1.6 |
+| calibration | 1 | 4.2 | 4.2 |
+| function | 7 | 3.3 | 0.5 |
+| bias_dc | 12 | 1.7 | 0.2 |
+| bias_restart | 6 | 1.6 | 0.3 |
+| flow | 1 | 1.5 | 1.5 |
+| bias_startup | 6 | 0.8 | 0.1 |
+| logic | 1 | 0.0 | 0.0 |
+| drawn blocks, faults, tests | | about 3 | |
 
 The whole-circuit transients (startup, calibration, vth_ramp) run with
 trtol at its default under d_cosim and with KLU, which cut the start-up
