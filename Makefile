@@ -29,7 +29,7 @@ build/kw_ctrl_cosim: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
 
-benches: build/startup_lv_check.inc
+benches: build/startup_lv_check.inc build/startup_hbt_check.inc
 
 # drawn blocks: kit device cells, then the placed and strapped top cells
 layout: $(DRAWN_GDS)
@@ -42,6 +42,9 @@ $(DRAWN_GDS) &: $(filter-out layout/cells.py layout/plot.py,$(wildcard layout/*.
 
 build/startup_lv_check.inc: benches/lv_nodes.py $(SPICE)
 	$(PYTHON) benches/lv_nodes.py xdut build
+
+build/startup_hbt_check.inc: benches/hbt_nodes.py benches/lv_nodes.py $(SPICE)
+	$(PYTHON) benches/hbt_nodes.py xdut build
 
 # ------------------------------------------------------------------------------
 # Place and route of kw_ctrl

@@ -44,19 +44,20 @@ def subcircuits(folder):
     return found
 
 
-def lv_devices(cells, cell, path, nets):
-    """Yield (device path, [d, g, s, b] as flat node names) below one instance."""
+def devices_below(cells, cell, path, nets, models):
+    """Yield (device path, terminals as flat node names) of the given models below one instance."""
     ports, instances = cells[cell]
     for words in instances:
         name, model, nodes = words[0].lower(), words[-1].lower(), words[1:-1]
         flat = [nets.get(node.lower(), f"{path}.{node.lower()}") for node in nodes]
-        if model in LV_DEVICES:
+        if model in models:
             yield f"{path}.{name}", flat
         elif model in cells and not model.startswith(DIGITAL_PREFIX):
             inner_ports = cells[model][0]
             if len(inner_ports) != len(flat):
                 raise SystemExit(f"{name} in {cell} has {len(flat)} nodes, {model} has {len(inner_ports)} ports")
-            yield from lv_devices(cells, model, f"{path}.{name}", dict(zip((port.lower() for port in inner_ports), flat)))
+            inner = dict(zip((port.lower() for port in inner_ports), flat))
+            yield from devices_below(cells, model, f"{path}.{name}", inner, models)
 
 
 def node(name):
@@ -82,15 +83,15 @@ def fragments(devices):
     return "\n".join([banner, *(f".save v({name})" for name in saves)]) + "\n", "\n".join(lines) + "\n"
 
 
-def top_devices(spice_folder, top_cell, instance):
+def top_devices(spice_folder, top_cell, instance, models=LV_DEVICES):
     cells = subcircuits(spice_folder)
     if top_cell not in cells:
         raise SystemExit(f"no .subckt {top_cell} in {spice_folder}")
     # The bench names the top-level nets after the top cell's ports and grounds vss.
     nets = {port.lower(): ("0" if port.lower() == "vss" else port.lower()) for port in cells[top_cell][0]}
-    devices = list(lv_devices(cells, top_cell, instance, nets))
+    devices = list(devices_below(cells, top_cell, instance, nets, models))
     if not devices:
-        raise SystemExit(f"no lv device found below {top_cell}")
+        raise SystemExit(f"no {' or '.join(models)} device found below {top_cell}")
     return devices
 
 

@@ -6,6 +6,7 @@ kilnwatch start-up from a supply ramp, whole circuit
 
 .include ../spice/kw_top.spice
 .include ../build/startup_lv_save.inc
+.include ../build/startup_hbt_save.inc
 
 * Default tolerance for this long transient, a third of the CPU time of
 * reltol=1e-4. Its figures are times, currents and peak voltages.
@@ -67,5 +68,6 @@ let idd_ua = -idd_a * 1e6
 let adc_dip_mv = (vbe1_pre - vbe1_dip) * 1e3
 print ready_us wrong_range_us idd_ua adc_dip_mv
 .include ../build/startup_lv_check.inc
+.include ../build/startup_hbt_check.inc
 .endc
 .end
