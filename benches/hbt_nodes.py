@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lv_nodes import ROOT, node, top_devices, voltage  # noqa: E402
+from lv_nodes import node, voltage, write_check  # noqa: E402
 
 HBT_DEVICES = ("npn13g2",)
 
@@ -55,15 +55,7 @@ def fragments(devices):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
-    top, folder = sys.argv[1].lower(), Path(sys.argv[2])
-    devices = top_devices(ROOT / "spice", "kw_top", top, HBT_DEVICES)
-    folder.mkdir(parents=True, exist_ok=True)
-    saves, check = fragments(devices)
-    (folder / "startup_hbt_save.inc").write_text(saves)
-    (folder / "startup_hbt_check.inc").write_text(check)
-    print(f"{len(devices)} HBTs -> {folder}/startup_hbt_*.inc")
+    write_check(__doc__, HBT_DEVICES, fragments, "hbt")
 
 
 if __name__ == "__main__":

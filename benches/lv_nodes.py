@@ -95,16 +95,21 @@ def top_devices(spice_folder, top_cell, instance, models=LV_DEVICES):
     return devices
 
 
-def main():
+def write_check(usage, models, make_fragments, stem):
+    """Command line TOP_INSTANCE FOLDER: FOLDER/startup_STEM_save.inc and _check.inc."""
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit(usage)
     top, folder = sys.argv[1].lower(), Path(sys.argv[2])
-    devices = top_devices(ROOT / "spice", "kw_top", top)
+    devices = top_devices(ROOT / "spice", "kw_top", top, models)
     folder.mkdir(parents=True, exist_ok=True)
-    saves, check = fragments(devices)
-    (folder / "startup_lv_save.inc").write_text(saves)
-    (folder / "startup_lv_check.inc").write_text(check)
-    print(f"{len(devices)} lv devices -> {folder}/startup_lv_*.inc")
+    saves, check = make_fragments(devices)
+    (folder / f"startup_{stem}_save.inc").write_text(saves)
+    (folder / f"startup_{stem}_check.inc").write_text(check)
+    print(f"{len(devices)} devices -> {folder}/startup_{stem}_*.inc")
+
+
+def main():
+    write_check(__doc__, LV_DEVICES, fragments, "lv")
 
 
 if __name__ == "__main__":

@@ -419,3 +419,26 @@ most 0.66 mV, a 0.6 % current error. Qa and Qb stay separate devices under
 the extraction's emitter-joining rule while no block uses Nx = 16 or 128
 (reasoned), and self-heating raises a Qa emitter by about 0.6 mK
 (reasoned). Whether the drawn leaf needs a substrate port was left to LVS.
+
+6. Findings on the built circuit
+================================
+
+The findings below were met on the built circuit after the reviews above.
+Each names the row or document that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Affects
+     - Fix
+     - State
+   * - 41
+     - XO1 to XO4 take their collector from the DAC's node source, 1.008 V
+       at −40 °C, over the 1 V HBT limit.
+     - misses a limit
+     - An hv NMOS diode puts their collector at ncol, 0.29 to 0.42 V
+       settled.
+     - hbt_vce (failure note 13.1)

@@ -1163,3 +1163,52 @@ Fix: the testbench finds the input pieces, and the trim DAC's switch
 pieces, with source and drain in either order, and a test case holds a
 swapped piece. The rerun finds codes 5 and −11 again, with residuals of
 0.122 and 0.931 mV.
+
+13. Trim DAC
+============
+
+13.1 Copy transistors above 1 V from collector to emitter
+---------------------------------------------------------
+
+The row hbt_vce, the largest collector-emitter voltage of any npn13G2 in
+the whole-circuit start-up, gave 1.0079 V at typical, −40 C (``signoff sim
+signoff/kilnwatch.toml startup --corner typical --at temp=-40`` on commit
+3bf2b88), against at most 1.0 V. The largest was the trim DAC's node
+source, the collector of XO1 to XO4.
+
+Cause: an on steering switch has its gate at vss, so source sits one hv
+PMOS source-gate voltage above ground, at a unit current of a few nA. The
+switches' n-well is on vdda, so body effect adds to that voltage, and the
+hv PMOS threshold rises as it gets colder. The DAC alone with one
+comparator (schematic, code 0, both inputs equal) put source at 1.003 V at
+tt and ss, −40 C, at 1.000 V at ff and 1.98 V, and at 1.102 V at ss and
+1.98 V. Where trim_down rails high, source follows it, up to 1.05 V.
+
+Attempt not kept: the switches in an n-well of their own on source. In
+the DAC alone source fell by 0.27 to 0.49 V, and in the start-up run above
+hbt_vce fell to 0.740 V, but lv_stress rose from 1.262 to 1.588 V. At the
+end of the calibration search all five trim bits of comparator 1 flip at
+once. A level shifter pulls its falling output down through a wide NMOS
+and its rising output up through a 0.5/1 um PMOS, so the falling gate
+lines lead. With the well on source, the gate-to-well capacitance of the
+62 units coupled those edges into source, which fell to −0.31 V, and
+through the on switches into trim_down, which fell to −0.69 V while ic1
+stayed at 0.85 V (a copy of that run that saved the DAC's nodes).
+
+Fix: XO1 to XO4 take their collector from a node of their own, ncol, one
+diode-connected hv NMOS (XN, 10/1 um) below source, and the switches keep
+their well on vdda. The same start-up run gives hbt_vce 0.737 V, the
+Vce = Vbe of the diode-connected HBTs at −40 C, lv_stress 1.262 V and
+ready at 143.0 us as before. In a copy of that run ncol peaks at 0.541 V
+during the supply ramp and settles at 0.342 V. In the DAC alone ncol
+stays at 0.29 to 0.42 V at the three corners and with ss at 1.98 V or ff
+at 1.62 V, so XO's base-collector junction is at most 0.35 V forward, and
+the DAC's source current moves by less than 1 %. The start-up run takes
+3 % more CPU (318 s against 310 s, one run of each beside the other).
+
+trim_dnl gives 0.310, 0.370 and 0.248 LSB at typical, slow_cold and
+fast_hot on the extracted block, against 0.316, 0.375 and 0.254 LSB before.
+The new device changes the mismatch draw of every device after it. On the
+schematic the worst steps moved from 0.305, 0.369 and 0.238 to 0.364,
+0.440 and 0.285 LSB, and the schematic with XN moved to the end of the
+netlist gives 0.305, 0.369 and 0.237 LSB again.

@@ -224,7 +224,7 @@ instantiates it, no longer holds it.
 -------------
 
 kw_trim_dac is drawn by ``layout/trim_dac.py`` from kit PCells (pmosHV
-2/6 um, 3.36/20 um and 3.64/20 um, rhigh 0.5/267.5 um and the npn13G2
+2/6 um, 3.36/20 um and 3.64/20 um, nmosHV 10/1 um, rhigh 0.5/267.5 um and the npn13G2
 Nx = 1 cell of the BJT array), and its npn13G2 are placed and strapped by
 the BJT array's own helper. The script stops if a device in the netlist
 changes model, size or bulk, or if the counts leave no symmetric placement.
@@ -236,7 +236,8 @@ Band   Contents
 1      XR1 to XR8 side by side along x at a 2 um pitch, a dummy segment below
        and above them, joined end to end on Metal1
 2      XQ and XO in a 2 x 4 block inside a ring of 16 dummies, a ptap1 at each
-       row end, and XP1 and XPA abutted to the right of the ring
+       row end, XP1 and XPA abutted to the right of the ring, and XN 5 um to
+       the right of XPA with two ptap1 below it
 3      the steering units, two rows of 31 with a dummy at each row end
 =====  =========================================================================
 
@@ -264,11 +265,11 @@ The units abut, so their wells and thick-oxide regions merge, and an n+ tie
 along the bottom of each row, joined to the dummies' sources, holds the well
 at vdda. Each row has 14 tracks above it (vdda, source, trim_up, trim_down
 and the ten gate lines). Every net with a riser is named on it, with a pin
-on the 15 ports only, so nq and source keep their names in the extracted
+on the 15 ports only, so nq, source and ncol keep their names in the extracted
 netlist. No testbench probes nr1 to nr7, so they carry no label and the
-extraction names them by position. The block measures 296 x 85 um, of which
-LVS counts 25,262 um². The resistors set the width, and the npn block with
-the source pair fills only the left 95 um of band 2.
+extraction names them by position. The block measures 297 x 85 um, of which
+LVS counts 25,382 um². The resistors set the width, and the npn block, the
+source pair and XN fill only the left 101 um of band 2.
 
 .. image:: plots/kw_trim_dac.png
 
@@ -288,13 +289,14 @@ XD0 to XD4_16   31 hv 2/6 um units on trim_down  31 hv 2/6 um, 1, 2, 4, 8, 16 a 
 XDS1 to XDS4    hv 2/6 um, all at vdda           4 hv 2/6 um, all at vdda
 XP1, XPA        hv 3.36/20 um, 3.64/20 um        hv 3.36/20 um, 3.64/20 um
 XQ1 to XQ4      npn13G2 Nx = 1 on nq, nq, vss    4 npn13G2 Nx = 1 on nq, nq, vss
-XO1 to XO4      npn13G2 Nx = 1 on source, nq     4 npn13G2 Nx = 1 on source, nq, vss
+XO1 to XO4      npn13G2 Nx = 1 on ncol, nq       4 npn13G2 Nx = 1 on ncol, nq, vss
+XN              hv NMOS 10/1 um, source to ncol  1 hv NMOS 10/1 um, source to ncol
 XQD1 to XQD16   npn13G2 Nx = 1 on vss            16 npn13G2 Nx = 1 on vss
 XR1 to XR8      rhigh 0.5/267.5 um, nq to vss    8 rhigh 0.5/267.5 um, nq to vss
 XRD1, XRD2      rhigh 0.5/267.5 um on vss        2 rhigh 0.5/267.5 um on vss
 ==============  ===============================  ===================================
 
-The 102 schematic devices give 102 extracted ones with the same nets and
+The 103 schematic devices give 103 extracted ones with the same nets and
 sizes. No npn13G2 are joined. XQ and XO are four emitters each on three nets
 of their own and the dummies are sixteen, and none of these counts equals an
 Nx in use (1 and 8), so every instance keeps its own mismatch draw. Magic
@@ -303,7 +305,7 @@ to one dummy as its source area (292 um²), a junction at zero bias, and none
 to the other three. Besides the devices, the extracted
 netlist holds ten floating nodes, Magic's resistor layer under the segment
 bodies, which carry only capacitance (30 fF each to vss). Magic extracts
-1,297 fF of wiring capacitance.
+1,316 fF of wiring capacitance.
 
 7.3 Checks
 ----------
@@ -319,9 +321,9 @@ it, in LSB, over 20 mismatch samples at each corner. The SAR search ends
 within one code of the offset only while every step stays within half an
 LSB of the mean, so the row asks for at most 0.5 LSB.
 
-``signoff run signoff/kw_trim_dac.toml`` on 2026-12-24, on the sources of the
-commit that brings this section, ended SIGNOFF PASS with zero DRC errors and
-LVS matched (102 devices and 15 ports). Its figures from the extracted
+``signoff run signoff/kw_trim_dac.toml`` on 2026-12-25, on the sources of the
+commit that adds XN, ended SIGNOFF PASS with zero DRC errors and
+LVS matched (103 devices and 15 ports). Its figures from the extracted
 layout are listed below, each at the corner's own temperature, with the
 worst step of the schematic beside them (``signoff sim
 signoff/kw_trim_dac.toml trim_dac_block --corner typical,slow_cold,fast_hot
@@ -330,9 +332,9 @@ signoff/kw_trim_dac.toml trim_dac_block --corner typical,slow_cold,fast_hot
 ===========  ==============  ==============  ====================
 Corner       Worst DNL       Schematic       LSB, 20 samples
 ===========  ==============  ==============  ====================
-typical      0.316 LSB       0.305 LSB       5.22 to 7.45 nA
-slow_cold    0.375 LSB       0.369 LSB       7.47 to 8.96 nA
-fast_hot     0.254 LSB       0.238 LSB       3.39 to 6.21 nA
+typical      0.310 LSB       0.364 LSB       5.35 to 6.68 nA
+slow_cold    0.370 LSB       0.440 LSB       7.57 to 8.48 nA
+fast_hot     0.248 LSB       0.285 LSB       3.54 to 5.19 nA
 ===========  ==============  ==============  ====================
 
 The LSB in current follows the rhigh corner. In the comparator the pair's

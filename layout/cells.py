@@ -56,6 +56,7 @@ CELLS = [
     ("pmosHV_w2_l6", "pmosHV", {"w": "2u", "l": "6u", "ng": "1"}),
     ("pmosHV_w3p36_l20", "pmosHV", {"w": "3.36u", "l": "20u", "ng": "1"}),
     ("pmosHV_w3p64_l20", "pmosHV", {"w": "3.64u", "l": "20u", "ng": "1"}),
+    ("nmosHV_w10_l1", "nmosHV", {"w": "10u", "l": "1u", "ng": "1"}),
     ("rhigh_w0p5_l267p5", "rhigh", {"w": "0.5u", "l": "267.5u", "b": "0"}),
     ("pmos_w3_l2", "pmos", {"w": "3u", "l": "2u"}),
     ("nmos_w0p5_l4", "nmos", {"w": "0.5u", "l": "4u"}),

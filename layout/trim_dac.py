@@ -9,13 +9,14 @@ from collections import Counter
 import gdstk
 from draw import NPN_LEFT, NPN_PITCH_X, NPN_PITCH_Y, npn, substrate_tap
 from geometry import EMITTER_TRACK, METAL1, METAL2, TRACK, VIA1, VIA2, Canvas, LabelledTracks, instances, interleave
-from opamp import mos, n_tie
+from opamp import mos, n_tie, substrate_ties
 
 # ------------------------------------------------------------------------------
 # Devices that the drawing assumes
 # ------------------------------------------------------------------------------
 
 UNIT = ("sg13_hv_pmos", "2u", "6u", "1")
+LEVEL_DIODE = ("sg13_hv_nmos", "10u", "1u")
 SOURCE_LENGTH = "20u"
 SOURCE_WIDTHS = {"3.36u", "3.64u"}
 SEGMENT = ("rhigh", "0.5u", "267.5u")
@@ -32,12 +33,13 @@ SEGMENT_X = 2.0
 NPN_COLUMNS = 4         # XQ and XO block inside the ring
 BAND_NPN = 24.0
 PAIR_X = 50.0           # pbias pair right of the npn block, its tracks between the block's rows
+DIODE_GAP = 5.0         # hv NMOS and its substrate tie clear of the pair's n-well
 BAND_SWITCH = 54.0
 SWITCH_ROW_PITCH = 16.0
 
 # risers from the left edge outward
 NET_ORDER = ["t0", "t1", "t2", "t3", "t4", "t0_n", "t1_n", "t2_n", "t3_n", "t4_n", "pbias", "trim_up",
-             "trim_down", "vdda", "vss", "nq", "source"]
+             "trim_down", "vdda", "vss", "nq", "source", "ncol"]
 
 
 # ==============================================================================
@@ -53,6 +55,7 @@ def read_devices():
     switches, dummy_switches, sources = Counter(), 0, {}
     npns, npn_dummies = Counter(), 0
     segments, segment_dummies = [], 0
+    diodes = []
     for name, nets, model, params in devices:
         if model == "sg13_hv_pmos" and params.get("l") == UNIT[2]:
             drain, gate, source, bulk = nets
@@ -70,6 +73,10 @@ def read_devices():
                     or source != "vdda" or bulk != "vdda" or drain in sources):
                 raise SystemExit(f"kw_trim_dac: {name} is not one of the two pbias sources")
             sources[drain] = params["w"]
+        elif model == "sg13_hv_nmos":
+            if (model, params.get("w"), params.get("l")) != LEVEL_DIODE or nets != ["source", "source", "ncol", "vss"]:
+                raise SystemExit(f"kw_trim_dac: {name} is not the 10u/1u diode from source to ncol")
+            diodes.append(name)
         elif model == "npn13G2":
             collector, base, emitter, bulk = nets
             if params.get("Nx", "1") != "1" or emitter != "vss" or bulk != "vss":
@@ -90,6 +97,8 @@ def read_devices():
 
     if sorted(sources) != ["nq", "source"]:
         raise SystemExit(f"kw_trim_dac: pbias sources drive {sorted(sources)}")
+    if len(diodes) != 1:
+        raise SystemExit(f"kw_trim_dac: {len(diodes)} diodes from source to ncol, one expected")
     if segment_dummies != 2:
         raise SystemExit(f"kw_trim_dac: {segment_dummies} dummy segments, one for each end expected")
     return ports, switches, dummy_switches, sources, npns, npn_dummies, chain(segments)
@@ -154,7 +163,7 @@ def draw_switches(canvas, tracks, unit, rows, gate_nets):
 
 
 # ==============================================================================
-# Source: pbias pair, npn block and rhigh chain
+# Source: pbias pair, level diode, npn block and rhigh chain
 # ==============================================================================
 
 def draw_pbias_pair(canvas, tracks, cells, sources):
@@ -168,6 +177,18 @@ def draw_pbias_pair(canvas, tracks, cells, sources):
         canvas.rect(METAL1, x + 0.15 - 0.18, BAND_NPN - 1.5, x + 0.15 + 0.18, BAND_NPN + 0.5)
         x += 20.68 + HV_GAP
     n_tie(canvas, PAIR_X, x - HV_GAP, BAND_NPN - 1.7, BAND_NPN)
+    return x - HV_GAP
+
+
+def draw_level_diode(canvas, tracks, cells, x):
+    """XN right of the pbias pair, on the pair's source track, with a substrate tie below."""
+    # ncol one pitch under the pair's tracks, still clear of the npn rows' own
+    nets = ["ncol", "vdda", "pbias", "nq", "source"]
+    track_of = {net: BAND_NPN + 4.6 + (step - 1) * TRACK_PITCH for step, net in enumerate(nets)}
+    width, length = (float(value[:-1]) for value in LEVEL_DIODE[1:])
+    mos(canvas, tracks, cells[cell_name("nmosHV", *LEVEL_DIODE[1:])], x, BAND_NPN, length, width,
+        ["ncol", "source"], "source", track_of)
+    substrate_ties(canvas, tracks, cells["ptap1"], x - 1.0, x + length + 1.68, BAND_NPN - 2.0)
 
 
 def draw_npn_block(canvas, tracks, cells, npns, dummies):
@@ -182,7 +203,7 @@ def draw_npn_block(canvas, tracks, cells, npns, dummies):
     grid = centroid(core, rows, NPN_COLUMNS)
     nets_of = {name: key for key, name in keys.items()}
 
-    track_of = {"vss": (0.0, EMITTER_TRACK), "nq": (1.2, TRACK), "source": (1.9, TRACK)}
+    track_of = {"vss": (0.0, EMITTER_TRACK), "nq": (1.2, TRACK), "ncol": (1.9, TRACK)}
     device = cells["npn13G2_nx1"]
     x0 = 2.0 - NPN_LEFT
     for r in range(-1, rows + 1):
@@ -267,7 +288,8 @@ def draw(cells):
 
     draw_chain(canvas, tracks, cells[cell_name("rhigh", *SEGMENT[1:])], order)
     draw_npn_block(canvas, tracks, cells, npns, npn_dummies)
-    draw_pbias_pair(canvas, tracks, cells, sources)
+    pair_right = draw_pbias_pair(canvas, tracks, cells, sources)
+    draw_level_diode(canvas, tracks, cells, pair_right + DIODE_GAP)
     gate_nets = sorted({gate for _, gate in switches})
     draw_switches(canvas, tracks, cells[cell_name("pmosHV", *UNIT[1:3])], switch_rows(switches, dummy_switches),
                   gate_nets)

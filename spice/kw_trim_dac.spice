@@ -12,9 +12,9 @@
 * ------------------------------------------------------------------------------
 * The pair's gm follows its PTAT tail over VT, so the source must not follow
 * T. Q1-Q4 with XR take I1 and leave I1 - Vbe/R in the diodes, which XO1-XO4
-* copy out of XPA's I1 + Ip. The source is then Ip + Vbe/R. Vbe/R of rhigh
-* falls slowly with T, since rhigh's own TC is negative, and the small PTAT Ip
-* lifts it back.
+* copy out of XPA's I1 + Ip through XN. The source is then Ip + Vbe/R. Vbe/R
+* of rhigh falls slowly with T, since rhigh's own TC is negative, and the
+* small PTAT Ip lifts it back.
 
 * I1, 0.17 uA at 27 C: 1.4 times Vbe/R at -40 C, where the margin is least
 XP1   nq     pbias vdda vdda sg13_hv_pmos w=3.36u l=20u as=1.14p ad=1.14p ps=7.4u  pd=7.4u
@@ -27,10 +27,17 @@ XQ1   nq     nq vss vss npn13G2 Nx=1
 XQ2   nq     nq vss vss npn13G2 Nx=1
 XQ3   nq     nq vss vss npn13G2 Nx=1
 XQ4   nq     nq vss vss npn13G2 Nx=1
-XO1   source nq vss vss npn13G2 Nx=1
-XO2   source nq vss vss npn13G2 Nx=1
-XO3   source nq vss vss npn13G2 Nx=1
-XO4   source nq vss vss npn13G2 Nx=1
+XO1   ncol   nq vss vss npn13G2 Nx=1
+XO2   ncol   nq vss vss npn13G2 Nx=1
+XO3   ncol   nq vss vss npn13G2 Nx=1
+XO4   ncol   nq vss vss npn13G2 Nx=1
+
+* source sits near 1 V at -40 C, one hv PMOS source-gate voltage above the
+* on switches' gates, so XO takes its collector one hv NMOS gate voltage
+* lower. W/L 10 in weak inversion puts ncol at 0.29 to 0.42 V, far under
+* the 1 V collector-emitter limit, with XO's base-collector junction at most
+* 0.35 V forward at -40 C.
+XN    source source ncol vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ring of dummies round the 2 x 4 block of XQ and XO; 16, never a count
 * that equals an Nx in use, so that extraction keeps them apart

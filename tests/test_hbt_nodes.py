@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("hbt_nodes", ROOT / "benches/hbt_nodes.py")
 hbt_nodes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(hbt_nodes)
+import lv_nodes  # noqa: E402
 
 
 def largest_vce(tmp_path, devices, sources):
@@ -31,14 +32,14 @@ def largest_vce(tmp_path, devices, sources):
 # ------------------------------------------------------------------------------
 
 def test_flattens_hbts_only():
-    devices = dict(hbt_nodes.top_devices(CASE, "kw_top", "xdut", hbt_nodes.HBT_DEVICES))
+    devices = dict(lv_nodes.top_devices(CASE, "kw_top", "xdut", hbt_nodes.HBT_DEVICES))
     assert set(devices) == {"xdut.xleaf.xq1", "xdut.xleaf.xq2", "xdut.xleaf.xq3", "xdut.xleaf.xqd", "xdut.xunit"}
     assert devices["xdut.xleaf.xq2"][:3] == ["xdut.xleaf.inner", "in", "0"]
     assert devices["xdut.xunit"][:3] == ["xdut.tie", "in", "xdut.tie"]
 
 
 def test_pairs_are_collector_and_emitter():
-    devices = hbt_nodes.top_devices(CASE, "kw_top", "xdut", hbt_nodes.HBT_DEVICES)
+    devices = lv_nodes.top_devices(CASE, "kw_top", "xdut", hbt_nodes.HBT_DEVICES)
     assert hbt_nodes.collector_emitter_pairs(devices) == [
         ("0", "0"), ("out", "0"), ("xdut.tie", "xdut.tie"), ("xdut.xleaf.inner", "0")]
 
@@ -46,7 +47,7 @@ def test_pairs_are_collector_and_emitter():
 def test_tree_without_hbt_fails(tmp_path):
     (tmp_path / "cells.spice").write_text((ROOT / "tests/cases/lv_tree/cells.spice").read_text())
     with pytest.raises(SystemExit):
-        hbt_nodes.top_devices(tmp_path, "kw_top", "xdut", hbt_nodes.HBT_DEVICES)
+        lv_nodes.top_devices(tmp_path, "kw_top", "xdut", hbt_nodes.HBT_DEVICES)
 
 
 # ------------------------------------------------------------------------------
