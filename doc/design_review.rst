@@ -442,3 +442,9 @@ Each names the row or document that covers it now.
      - An hv NMOS diode puts their collector at ncol, 0.29 to 0.42 V
        settled.
      - hbt_vce (failure note 13.1)
+   * - 42
+     - The datasheet gave no vdda rise time. A 1 µs rise at ff, 1.98 V,
+       −40 °C takes the op-amp's lv input to 1.35 V.
+     - undocumented limit
+     - The datasheet asks for 10 µs or longer (section 4.1).
+     - lv_stress, 10 µs ramp
