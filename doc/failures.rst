@@ -1212,3 +1212,14 @@ The new device changes the mismatch draw of every device after it. On the
 schematic the worst steps moved from 0.305, 0.369 and 0.238 to 0.364,
 0.440 and 0.285 LSB, and the schematic with XN moved to the end of the
 netlist gives 0.305, 0.369 and 0.237 LSB again.
+
+comparator_hot_trip, a listed miss, gave 0.163 to 1.411 mV in its 19 runs
+with a value in the CI run of commit 8180023, against 0.187 to 1.136 mV in
+the CI run of e2ac698, and sample 20 still gives none. XN is the 17th
+device of the extracted DAC, so the devices after it draw other mismatch
+numbers, and the residual of each sample moved by −0.58 to +0.70 mV. With
+the same draws (``signoff sim signoff/kilnwatch.toml comparator_hot_trip
+--corner typical --schematic`` on 3bf2b88, and on 8180023 with XN moved to
+the end of the netlist), samples 1 to 19 agree within 0.03 mV, sample 20
+ends one code apart (1.129 mV before, 0.137 mV with XN), and the worst is
+1.086 mV against 1.129 mV.

@@ -65,10 +65,9 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 5c68ce4, copied unchanged.
+as run by `.ci/run` on a clean clone of commit 8180023, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`: every item that failed stands in
-`signoff/pending`. The CPU time of that run is over the limit that CI has
-(section 3).
+`signoff/pending`.
 
 Six blocks are simulated from their extracted layouts in every bench that
 holds them, and four small switch and level-shifter blocks from their
@@ -101,10 +100,11 @@ the project's own.
 | Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic |
 | Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic (stretch) |
 | dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.062096 | mV | typical temp=27, sigma of 20 samples | 0.062096 | 0.062096 | missed on the schematic |
-| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.2088 | mV | slow_cold sample 19 | 0.0366 | 1.2088 | met on the schematic |
-| comparator offset before calibration, reported | no limit | 3.6381 | mV | typical sample 1 | 0.2126 | 5.4882 | measured on the schematic (stretch) |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.2137 | mV | slow_cold sample 8 | 0.0124 | 1.2137 | met on the schematic |
+| comparator offset before calibration, reported | no limit | 3.68 | mV | typical sample 1 | 0.3099 | 5.6146 | measured on the schematic (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
-| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.2621 | V | typical temp=-40 | 0.84435 | 1.2621 | met on the schematic |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.2621 | V | typical temp=-40 | 0.84436 | 1.2621 | met on the schematic |
+| largest collector-emitter voltage of any HBT, whole circuit from supply ramp | at most 1 | 0.74329 | V | slow_cold temp=-40 | 0.48276 | 0.74329 | met on the schematic |
 | analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8518 | uA | typical temp=27 | 9.8518 | 9.8518 | met on the schematic |
 | bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 57.007 | deg | typical temp=125 | 57.007 | 65.479 | met |
 | bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 57.013 | deg | typical temp=125 vdd=1.62 | 57.013 | 65.479 | met |
@@ -120,8 +120,8 @@ the project's own.
 | time with ready high and a wrong range code, a discharged 2 pF switched onto vbe1 after ready | at most 0 | 0 | us | typical temp=-40 | 0 | 0 | met on the schematic |
 | range changes while vth1 ramps slowly through vbe1 after ready | at least 1, at most 1 | 1 |  | typical temp=27 | 1 | 1 | met on the schematic |
 | time from a dem_step edge until vbe2 - vbe1 stays within 10 uV of its settled value, 2 pF on vbe, vbe1 and vbe2, worst edge of a rotation | at most 20 | 0.7442 | us | slow_cold temp=-40 | 0.3979 | 0.7442 | met on the schematic |
-| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1315 | mV | typical temp=27 | 0.1315 | 0.1315 | met on the schematic |
-| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9129 | mV | typical temp=27 | 0.9129 | 0.9129 | met on the schematic |
+| offset left by the controller's code, comparator 1 with +6 mV injected | at most 2.5 | 0.1161 | mV | typical temp=27 | 0.1161 | 0.1161 | met on the schematic |
+| offset left by the controller's code, comparator 2 with -9 mV injected | at most 2.5 | 0.9439 | mV | typical temp=27 | 0.9439 | 0.9439 | met on the schematic |
 | comparator offset left at the trip temperature, trimmed at -40 C and tripped at 90 C or trimmed at 125 C and tripped at 30 C, worse direction | at most 2.5 |  | mV |  |  |  | not measured |
 | temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model) | at least -1.5, at most 1.5 | 2.4723 | C | slow_cold, 3sigma of 20 samples | -0.98469 | 2.4723 | missed on the schematic |
 | temperature error -40 to 125 C after a one-point trim at T0, 3 sigma of mismatch (model), stretch goal | at least -1, at most 1 | 2.4723 | C | slow_cold, 3sigma of 20 samples | -0.98469 | 2.4723 | missed on the schematic (stretch) |
@@ -140,15 +140,16 @@ alone, drawn by `make layout` (model_vbe_match), and a SAR that clears the
 wrong bit (logic_bench).
 
 Every other transistor, logic and flow row is met at every corner it names.
-Four rows stand in `signoff/pending` with their figures:
-temperature_error, missed at both crossed corners and held out of reach in
-the specification's limits with the three attempts of failure note 7.4 in
-`doc/attempts/`; dvbe_sigma, 0.0621 mV against 0.06 on the extracted array,
-a limitation of signoff's extraction (failure note 1.6), with 0.0117 mV on
-the schematic array standing in; temperature_error_trimmed, 2.47 °C at
-slow_cold from a per-sample figure that takes two signs there while no
-sample's error passes 1.03 °C (failure note 9.5); and comparator_hot_trip,
-one run of 20 without a value (failure note 8.9). The stretch rows
+Four rows stand in `signoff/pending` with their figures: temperature_error,
+missed at both crossed corners and held out of reach in the specification's
+limits with the three attempts of failure note 7.4 in `doc/attempts/`;
+dvbe_sigma, 0.0621 mV against 0.06 on the extracted array, a limitation of
+signoff's extraction (failure note 1.6), with 0.0117 mV on the schematic
+array standing in; temperature_error_trimmed, 2.47 °C at slow_cold from a
+per-sample figure that takes two signs there while no sample's error passes
+1.03 °C (failure note 9.5); and comparator_hot_trip, one run of 20 without a
+value (failure note 8.9), with 0.16 to 1.41 mV in the other 19 from a new
+mismatch draw of the DAC (failure note 13.1). The stretch rows
 temperature_error_stretch and temperature_error_trimmed_stretch are missed,
 and vbe_spread_stretch is met. Runs at corners outside the locked set are
 recorded in doc/crossings.rst.
@@ -193,11 +194,11 @@ machine), the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python packages in
 
 Two commands do all the set-up on a fresh machine. The first runs the main
 job, the whole circuit from a supply ramp at the typical corner and 27 °C,
-and prints its figures (ready time, largest lv terminal voltage, supply
-current). The second passes the tests: it installs what is missing, runs the
-project's own tests, then `signoff run` whole on each configuration in
-`signoff/` (one `kw_*.toml` for each drawn block, `kilnwatch.toml` for the
-front end).
+and prints its figures (ready time, largest lv terminal voltage, largest HBT
+collector-emitter voltage, supply current). The second passes the tests: it
+installs what is missing, runs the project's own tests, then `signoff run`
+whole on each configuration in `signoff/` (one `kw_*.toml` for each drawn
+block, `kilnwatch.toml` for the front end).
 
 ```
 python3 -m pip install -r requirements.txt && make startup
@@ -221,40 +222,42 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` on a clean clone of commit 5c68ce4 took 31 minutes of wall time
-and 12183 s (203 core-minutes) of user time on the 8-core
-machine, over the 200 core-minutes that CI may use: on a machine of 2 cores
-it would take about 102 minutes (an estimate: the user time
-halved), under the 120 that CI has but not well under. The run of commit
-01829ae, before the bias leaf, op-amp, comparator and DAC were drawn, took
-168 core-minutes. The growth and what was tried against it are in failure
-notes 8.7 to 8.9: each dummy HBT of the drawn blocks costs as much CPU as an
-active one, and no single drawn block carries the growth. The CPU times of
-this machine vary by up to half between two runs of one deck at different
-hours. The table below gives each bench's share in the run of 5c68ce4,
-read from the start and end times of its run folders (one ngspice thread a
-run, so a run's wall time is close to its CPU time).
+`.ci/run` on a clean clone of commit 8180023 took 26 minutes of wall time
+and 10,544 s (176 core-minutes) of user time on the 8-core machine, under
+the 200 core-minutes that CI may use. On a machine of 2 cores it would take
+about 88 minutes (an estimate: the user time halved). The same benches took
+203 core-minutes in the run of 5c68ce4, and the start-up testbench with the
+DAC's level diode takes 3 % more CPU than without it when the two run side
+by side (failure note 13.1), so most of the difference is the machine:
+vbe_spread, which no change since has touched, took 37.4 core-minutes
+against 46.1. The CPU times of this machine vary by up to half between two
+runs of one deck at different hours, and each run is slower while the other
+cores are busy, so the margin to 200 core-minutes is not assured. What was
+tried against the growth that the drawn blocks brought is in failure notes
+8.7 to 8.9. The table below gives each bench's share in the run of 8180023,
+read from the first and last file times of its run folders (one ngspice
+thread a run, so a run's wall time is close to its CPU time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| startup | 16 | 56.9 | 4.3 |
-| vbe_spread | 6 | 46.1 | 7.9 |
-| model | 63 | 26.2 | 0.7 |
-| comparator | 60 | 21.1 | 1.0 |
-| comparator_hot_trip | 20 | 14.7 | 4.4 |
-| core_match | 20 | 6.7 | 0.4 |
-| dem_settle | 6 | 5.5 | 1.0 |
-| vth_ramp | 1 | 5.5 | 5.5 |
-| opamp | 12 | 5.3 | 1.8 |
-| bias_sigma | 40 | 4.7 | 1.6 |
-| calibration | 1 | 4.2 | 4.2 |
-| function | 7 | 3.3 | 0.5 |
-| bias_dc | 12 | 1.7 | 0.2 |
-| bias_restart | 6 | 1.6 | 0.3 |
-| flow | 1 | 1.5 | 1.5 |
-| bias_startup | 6 | 0.8 | 0.1 |
+| startup | 16 | 51.4 | 3.9 |
+| vbe_spread | 6 | 37.4 | 6.4 |
+| model | 63 | 19.8 | 0.5 |
+| comparator | 60 | 16.2 | 0.9 |
+| comparator_hot_trip | 20 | 13.8 | 4.0 |
+| core_match | 20 | 5.0 | 0.3 |
+| vth_ramp | 1 | 4.9 | 4.9 |
+| dem_settle | 6 | 4.8 | 0.8 |
+| opamp | 12 | 4.6 | 1.6 |
+| bias_sigma | 40 | 3.9 | 1.4 |
+| calibration | 1 | 3.8 | 3.8 |
+| flow | 1 | 1.6 | 1.6 |
+| bias_restart | 6 | 1.5 | 0.3 |
+| bias_dc | 12 | 1.4 | 0.2 |
+| bias_startup | 6 | 0.8 | 0.2 |
+| function | 7 | 0.7 | 0.1 |
 | logic | 1 | 0.0 | 0.0 |
-| drawn blocks, faults, tests | | about 3 | |
+| drawn blocks, faults, tests | | about 4 | |
 
 The whole-circuit transients (startup, calibration, vth_ramp) run with
 trtol at its default under d_cosim and with KLU, which cut the start-up
