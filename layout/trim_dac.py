@@ -181,7 +181,7 @@ def draw_pbias_pair(canvas, tracks, cells, sources):
 
 
 def draw_level_diode(canvas, tracks, cells, x):
-    """XN right of the pbias pair, on the pair's source track, with a substrate tie below."""
+    """XN right of the pbias pair, on the pair's source track, with substrate ties below."""
     # ncol one pitch under the pair's tracks, still clear of the npn rows' own
     nets = ["ncol", "vdda", "pbias", "nq", "source"]
     track_of = {net: BAND_NPN + 4.6 + (step - 1) * TRACK_PITCH for step, net in enumerate(nets)}
