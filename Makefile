@@ -10,7 +10,7 @@ DRAWN_GDS := $(patsubst signoff/%.toml,build/gds/%.gds,$(DRAWN))
 SPICE   := $(wildcard spice/*.spice)
 RTL     := rtl/kw_ctrl.sv rtl/kw_ctrl_cosim.sv
 
-.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb noise plots clean coefficients model-plots error-attempts
+.PHONY: all gmid rtl benches layout test check signoff startup logic compensation vth-ramp trim-lsb noise plots clean coefficients model-plots error-attempts comparator-sigma
 
 all: gmid rtl benches layout
 
@@ -133,6 +133,12 @@ noise: all
 	  signoff sim $(NOISE) noise_resistor noise_comparator --corner $$corner -j 2 --out build/noise/$$corner/blocks; \
 	done
 	$(PYTHON) characterization/noise.py build/noise
+
+# comparator input offset spread, schematic and extracted, typical corner
+comparator-sigma: layout
+	signoff run signoff/kw_comparator.toml
+	$(PYTHON) characterization/comparator_sigma.py spice/kw_comparator.spice \
+	  build/signoff/kw_comparator/netlists/kw_comparator.spice
 
 # compensation unit sweep over the HBT corner sets
 compensation:

@@ -1164,6 +1164,21 @@ pieces, with source and drain in either order, and a test case holds a
 swapped piece. The rerun finds codes 5 and −11 again, with residuals of
 0.122 and 0.931 mV.
 
+12.4 Load far from a substrate tie
+----------------------------------
+
+A latch-up check of the kit's rule LU.b that measures every part of the N+
+Activ outside an n-well, rather than each whole shape, flagged the
+comparator's n-type row at (21.73, 6.35) um: the middle of the load XM3/XM4
+lay more than 20 um from both ptap1 ties, which sat only at the row's ends.
+The kit's own deck, which tests each shape as a whole, passed it.
+
+Cause: the row's only ties were at its two ends, 41 um apart.
+
+Fix: a ptap1 tie on each side of the load, so the row reads ptap, XSN1,
+XSN2, ptap, XM3 XM4 XM4 XM3, ptap, XM5, XM6, ptap, and both outer halves
+of the load have the same neighbour. The block grows by 3 um in width.
+
 13. Trim DAC
 ============
 

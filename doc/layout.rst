@@ -387,7 +387,7 @@ The devices sit in three rows, listed below from the top row down.
 
     ntap  XSP1 XSP2  XM7                              ntap   n-well on vdda
     ntap  XM1 XM2 XM2 XM1                             ntap   n-well on itail
-    ptap  XSN1 XSN2  XM3 XM4 XM4 XM3  XM5 XM6         ptap
+    ptap  XSN1 XSN2  ptap  XM3 XM4 XM4 XM3  ptap  XM5 XM6  ptap
 
 The input pair is drawn as four halves of 3/2 um in ABBA order. Its n-well
 holds nothing else, and its ntap1 ties sit on itail, the pair's source, as
@@ -395,6 +395,10 @@ in the schematic. The load XM3/XM4 is drawn as four halves of 0.5/4 um in
 the same order, centred under the pair. Each row is mirrored about the
 centre of its pair, so source and drain swap on the right-hand halves. The
 input switches, the second stage and the output load fill the row ends.
+The n-type row has a ptap1 tie on each side of the load as well as at its
+ends, so every part of its N+ Activ lies within 20 um of a substrate tie
+(the kit's latch-up rule LU.b), and both outer halves of the load have the
+same neighbour.
 
 Every diffusion is strapped down, and every gate up, to horizontal Metal3
 tracks in the bands between the rows, one track for each net and band. One
@@ -403,7 +407,7 @@ first-stage outputs run next to supplies or static nets, and out runs far
 from trim_down, because coupling from out into trim_down is multiplied by
 the second stage's gain. Every net is labelled on its riser, the inner nets
 inp and drain5 too, so the extracted netlist keeps the names that the
-testbenches probe. The block measures about 62 x 40 um (2,520 um² in
+testbenches probe. The block measures about 65 x 40 um (2,641 um² in
 signoff's area figure).
 
 .. image:: plots/kw_comparator.png
@@ -436,24 +440,25 @@ halves and matches 11 devices, so the schematic keeps one instance each.
 The halves have their own source and drain, so their perimeters add up to
 0.68 um more than the schematic's. Each half draws its own mismatch. A deck
 of 300 comparators, each on its own ideal 0.5 uA tail, whose trip points
-were found by one DC sweep of vin at the typical corner (seed 1, run on
-2026-12-24 with the netlists of the comparator testbench below), gives an
-input offset of σ = 2.08 mV on the schematic and 2.11 mV on the extracted
-netlist, with means of −0.51 and −0.67 mV.
+are found by one DC sweep of vin at the typical corner, gives an input
+offset of σ = 2.18 mV on the schematic and 2.22 mV on the extracted
+netlist, with means of −0.54 and −0.73 mV (``make comparator-sigma``,
+seed 1, run on 2026-12-26 on the block drawn as in section 8.1).
 
-The extracted wiring adds 131 fF in all. The table below gives the total
-capacitance of each inner net to every other net, against the estimated
-loads that the schematic carried before the block was drawn.
+The extracted wiring adds 133 fF in all (``signoff run
+signoff/kw_comparator.toml``, run on 2026-12-26). The table below gives the
+total capacitance of each inner net to every other net, against the
+estimated loads that the schematic carried before the block was drawn.
 
 ==========  ============  ==========
 Net         Extracted     Estimated
 ==========  ============  ==========
-inp         21.1 fF       5 fF
-itail       21.2 fF       5 fF
-trim_up     27.9 fF       4 fF
-trim_down   15.5 fF       4 fF
-drain5      9.3 fF        1 fF
-out         16.9 fF       5 fF
+inp         21.3 fF       5 fF
+itail       21.8 fF       5 fF
+trim_up     28.7 fF       4 fF
+trim_down   16.1 fF       4 fF
+drain5      9.7 fF        1 fF
+out         17.2 fF       5 fF
 ==========  ============  ==========
 
 8.3 Checks and figures
@@ -465,15 +470,16 @@ row on the block alone: the decision from 5 mV below the trip point to
 0.5 mV above it (``benches/comparator_block.sp``, ideal tail and bias). The
 table below compares the block testbench on the schematic with its
 estimated loads (``signoff sim signoff/kw_comparator.toml comparator_block
---schematic`` on the sources of commit 832dcc3) with the extracted block
-(``signoff run signoff/kw_comparator.toml``), both run on 2026-12-24.
+--schematic`` on the sources of commit 832dcc3, run on 2026-12-24) with the
+extracted block (``signoff run signoff/kw_comparator.toml``, run on
+2026-12-26).
 
 ==========  ================  ================  ===============  ===============
 Corner      Decision, sch.    Decision, ext.    Offset, sch.     Offset, ext.
 ==========  ================  ================  ===============  ===============
-typical     0.754 µs          1.041 µs          −0.587 mV        −0.566 mV
-slow_cold   0.702 µs          0.977 µs          −0.605 mV        −0.446 mV
-fast_hot    0.821 µs          1.125 µs          −0.743 mV        −1.142 mV
+typical     0.754 µs          1.056 µs          −0.587 mV        −0.566 mV
+slow_cold   0.702 µs          0.992 µs          −0.605 mV        −0.446 mV
+fast_hot    0.821 µs          1.142 µs          −0.743 mV        −1.142 mV
 ==========  ================  ================  ===============  ===============
 
 The row allows 2 µs. The gain is 95.2 to 96.2 dB on both netlists. The

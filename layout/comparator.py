@@ -14,9 +14,12 @@ P_TYPE = {"sg13_lv_pmos", "sg13_hv_pmos"}
 
 # Rows from bottom to top, left to right. A device named twice is drawn as two
 # parallel halves of half its width, so the input pair and its load each sit
-# in ABBA order, the load's halves under the pair's.
+# in ABBA order, the load's halves under the pair's. The n-type row has a
+# substrate tap on each side of the load as well as at its ends: every part
+# of its N+ Activ then lies within 20 um of a tap (the kit's latch-up rule
+# LU.b), and both outer halves of the load see the same neighbour.
 ROWS = [
-    ["ptap", "XSN1", "XSN2", "XM3", "XM4", "XM4", "XM3", "XM5", "XM6", "ptap"],
+    ["ptap", "XSN1", "XSN2", "ptap", "XM3", "XM4", "XM4", "XM3", "ptap", "XM5", "XM6", "ptap"],
     ["ntap", "XM1", "XM2", "XM2", "XM1", "ntap"],
     ["ntap", "XSP1", "XSP2", "XM7", "ntap"],
 ]

@@ -219,6 +219,7 @@ listed below.
 | `make noise` | noise estimates from `.noise` at the three corners |
 | `make plots` | the Vbe and ΔVbe curves and the layout views |
 | `make compensation`, `make trim-lsb` | the compensation unit sweep, the trim step against temperature |
+| `make comparator-sigma` | the comparator's input offset spread over 300 samples, schematic and extracted |
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
