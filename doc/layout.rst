@@ -487,27 +487,29 @@ longer decision comes from the extracted wiring on trim_down and out.
 
 The front end simulates the extracted comparator in every testbench that
 holds it. The table below compares the comparator and calibration
-testbenches at the typical corner (``signoff sim signoff/kilnwatch.toml
-BENCH --corner typical``, 20 mismatch samples for the comparator), run on
-2026-12-24 on the schematic of commit 832dcc3 and on the extracted block.
+testbenches at the typical corner, 20 mismatch samples for the comparator.
+The schematic figures come from ``signoff sim signoff/kilnwatch.toml BENCH
+--corner typical`` on commit 832dcc3, run on 2026-12-24, and the extracted
+ones from the typical runs of the CI run of commit ea3a351, in which the
+trim DAC, the op-amp and the bias leaf are extracted too.
 
 =================================  ==================  ==================
 Figure                             Schematic           Extracted
 =================================  ==================  ==================
-comparator: offset before trim     0.607 to 4.113 mV   0.288 to 8.013 mV
-comparator: offset after trim      0.087 to 0.911 mV   0.019 to 0.937 mV
+comparator: offset before trim     0.607 to 4.113 mV   0.085 to 4.037 mV
+comparator: offset after trim      0.087 to 0.911 mV   0.010 to 1.087 mV
 calibration: codes                 5, −11              5, −11
-calibration: residual 1            0.0899 mV           0.122 mV
-calibration: residual 2            0.987 mV            0.931 mV
+calibration: residual 1            0.0899 mV           0.116 mV
+calibration: residual 2            0.987 mV            0.944 mV
 =================================  ==================  ==================
 
 The calibration figures on the extracted block are those of the testbench
 that finds the input pieces with source and drain in either order (kilnwatch
-design failures, section 12.3). The residuals move by 0.03 and 0.06 mV with
+design failures, section 12.3). The residuals move by 0.03 and 0.04 mV with
 the block's own offset, well inside the 2.5 mV row. The offsets before trim
 differ by the draw. The extracted netlist has 15 devices in another order,
-so each sample draws other numbers, while the comparator alone gives the
-same σ on both netlists (section 8.2).
+so each sample draws other numbers, while the comparator alone gives
+about the same σ on both netlists (section 8.2).
 
 A planted layout fault, ``tests/faults/comparator_pair_crossed.patch``,
 straps the gate of one half of XM1 to inp in place of vth and must fail LVS.

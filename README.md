@@ -65,7 +65,7 @@ placed and routed by the kit's stock OpenROAD flow (`flow/`).
 ## 2. Results
 
 The table below is `spec/table.md` of `signoff run signoff/kilnwatch.toml`
-as run by `.ci/run` on a clean clone of commit 8180023, copied unchanged.
+as run by `.ci/run` on a clean clone of commit ea3a351, copied unchanged.
 The verdict of that run was `SIGNOFF OPEN`: every item that failed stands in
 `signoff/pending`.
 
@@ -100,12 +100,12 @@ the project's own.
 | Vbe spread at 27 C, compensated / uncompensated, totals over the HBT corner sets and 20 mismatch draws (mean +- 3 sigma), worst corner (schematic) | at least 0, at most 0.667 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic |
 | Vbe spread ratio of the totals, stretch goal | at least 0, at most 0.5 | 0.47419 |  | slow_cold temp=27 sample 1 | 0.439 | 0.47419 | met on the schematic (stretch) |
 | dVbe standard deviation at 27 C under mismatch (extracted core) | at most 0.06 | 0.062096 | mV | typical temp=27, sigma of 20 samples | 0.062096 | 0.062096 | missed on the schematic |
-| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.2137 | mV | slow_cold sample 8 | 0.0124 | 1.2137 | met on the schematic |
-| comparator offset before calibration, reported | no limit | 3.68 | mV | typical sample 1 | 0.3099 | 5.6146 | measured on the schematic (stretch) |
+| comparator offset after calibration, every corner, worst mismatch sample | at most 2.5 | 1.2356 | mV | slow_cold sample 9 | 0.0103 | 1.2356 | met on the schematic |
+| comparator offset before calibration, reported | no limit | 0.486 | mV | typical sample 1 | 0.0378 | 4.2288 | measured on the schematic (stretch) |
 | calibration done and correct range code after the supply ramp, 1 MHz clock | at most 300 | 143.01 | us | slow_cold temp=-40 | 143.01 | 143.01 | met on the schematic |
-| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.2621 | V | typical temp=-40 | 0.84436 | 1.2621 | met on the schematic |
+| largest voltage across any terminal pair of any lv device on the analog supply, whole circuit from supply ramp | at most 1.3 | 1.2596 | V | typical temp=-40 | 0.8443 | 1.2596 | met on the schematic |
 | largest collector-emitter voltage of any HBT, whole circuit from supply ramp | at most 1 | 0.74329 | V | slow_cold temp=-40 | 0.48276 | 0.74329 | met on the schematic |
-| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8518 | uA | typical temp=27 | 9.8518 | 9.8518 | met on the schematic |
+| analog supply current after start-up, typical, 1.8 V, 27 C | at most 16 | 9.8519 | uA | typical temp=27 | 9.8519 | 9.8519 | met on the schematic |
 | bias loop phase margin, every corner at its own supply, both temperature ends | at least 50 | 57.007 | deg | typical temp=125 | 57.007 | 65.479 | met |
 | bias loop phase margin at 1.62 V, every process corner, both temperature ends | at least 50 | 57.013 | deg | typical temp=125 vdd=1.62 | 57.013 | 65.479 | met |
 | PTAT current within 1 % of final after the supply ramp | at most 100 | 13.458 | us | fast_hot temp=125 | 12.747 | 13.458 | met |
@@ -148,10 +148,9 @@ signoff's extraction (failure note 1.6), with 0.0117 mV on the schematic
 array standing in; temperature_error_trimmed, 2.47 °C at slow_cold from a
 per-sample figure that takes two signs there while no sample's error passes
 1.03 °C (failure note 9.5); and comparator_hot_trip, one run of 20 without a
-value (failure note 8.9), with 0.16 to 1.41 mV in the other 19 from a new
-mismatch draw of the DAC (failure note 13.1). The stretch rows
-temperature_error_stretch and temperature_error_trimmed_stretch are missed,
-and vbe_spread_stretch is met. Runs at corners outside the locked set are
+value (failure note 8.9), with 0.06 to 1.09 mV in the other 19. The
+stretch rows temperature_error_stretch and temperature_error_trimmed_stretch
+are missed, and vbe_spread_stretch is met. Runs at corners outside the locked set are
 recorded in doc/crossings.rst.
 
 The read-out error from the same run (`python3 -m model.summary` on its
@@ -223,40 +222,39 @@ listed below.
 | `make vth-ramp` | one slow threshold ramp through vbe1 |
 | `make gmid` | the gm/ID tables used for sizing, with `characterization/lookup.py` |
 
-`.ci/run` on a clean clone of commit 8180023 took 26 minutes of wall time
-and 10,544 s (176 core-minutes) of user time on the 8-core machine, under
+`.ci/run` on a clean clone of commit ea3a351 took 28 minutes of wall time
+and 11,004 s (183 core-minutes) of user time on the 8-core machine, under
 the 200 core-minutes that CI may use. On a machine of 2 cores it would take
-about 88 minutes (an estimate: the user time halved). The same benches took
-203 core-minutes in the run of 5c68ce4, and the start-up testbench with the
-DAC's level diode takes 3 % more CPU than without it when the two run side
-by side (failure note 13.1), so most of the difference is the machine:
-vbe_spread, which no change since has touched, took 37.4 core-minutes
-against 46.1. The CPU times of this machine vary by up to half between two
-runs of one deck at different hours, and each run is slower while the other
-cores are busy, so the margin to 200 core-minutes is not assured. What was
-tried against the growth that the drawn blocks brought is in failure notes
-8.7 to 8.9. The table below gives each bench's share in the run of 8180023,
-read from the first and last file times of its run folders (one ngspice
-thread a run, so a run's wall time is close to its CPU time).
+about 92 minutes (an estimate: the user time halved). The same benches took
+203 core-minutes in the run of 5c68ce4 and 176 in the run of 8180023, and
+most of the difference is the machine: vbe_spread, which no change since
+has touched, took 41.5 core-minutes against 46.1 and 37.4. The CPU times of
+this machine vary by up to half between two runs of one deck at different
+hours, and each run is slower while the other cores are busy, so the margin
+to 200 core-minutes is not assured. What was tried against the growth that
+the drawn blocks brought is in failure notes 8.7 to 8.9. The table below
+gives each bench's share in the run of ea3a351, read from the first and last
+file times of its run folders (one ngspice thread a run, so a run's wall
+time is close to its CPU time).
 
 | Bench | Runs | Core-minutes | Largest run, minutes |
 |---|---|---|---|
-| startup | 16 | 51.4 | 3.9 |
-| vbe_spread | 6 | 37.4 | 6.4 |
-| model | 63 | 19.8 | 0.5 |
-| comparator | 60 | 16.2 | 0.9 |
-| comparator_hot_trip | 20 | 13.8 | 4.0 |
-| core_match | 20 | 5.0 | 0.3 |
-| vth_ramp | 1 | 4.9 | 4.9 |
-| dem_settle | 6 | 4.8 | 0.8 |
-| opamp | 12 | 4.6 | 1.6 |
-| bias_sigma | 40 | 3.9 | 1.4 |
-| calibration | 1 | 3.8 | 3.8 |
-| flow | 1 | 1.6 | 1.6 |
+| startup | 16 | 54.6 | 3.9 |
+| vbe_spread | 6 | 41.5 | 7.2 |
+| model | 63 | 20.4 | 0.5 |
+| comparator | 60 | 17.0 | 1.0 |
+| comparator_hot_trip | 20 | 15.0 | 4.2 |
+| vth_ramp | 1 | 6.1 | 6.1 |
+| core_match | 20 | 5.2 | 0.3 |
+| dem_settle | 6 | 5.0 | 0.9 |
+| calibration | 1 | 4.8 | 4.8 |
+| bias_sigma | 40 | 4.4 | 1.5 |
+| opamp | 12 | 3.9 | 1.3 |
+| bias_dc | 12 | 1.6 | 0.2 |
+| flow | 1 | 1.5 | 1.5 |
 | bias_restart | 6 | 1.5 | 0.3 |
-| bias_dc | 12 | 1.4 | 0.2 |
-| bias_startup | 6 | 0.8 | 0.2 |
-| function | 7 | 0.7 | 0.1 |
+| bias_startup | 6 | 0.8 | 0.1 |
+| function | 7 | 0.5 | 0.1 |
 | logic | 1 | 0.0 | 0.0 |
 | drawn blocks, faults, tests | | about 4 | |
 
