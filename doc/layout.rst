@@ -490,8 +490,8 @@ holds it. The table below compares the comparator and calibration
 testbenches at the typical corner, 20 mismatch samples for the comparator.
 The schematic figures come from ``signoff sim signoff/kilnwatch.toml BENCH
 --corner typical`` on commit 832dcc3, run on 2026-12-24, and the extracted
-ones from the typical runs of the CI run of commit ea3a351, in which the
-trim DAC, the op-amp and the bias leaf are extracted too.
+ones from the typical runs of the CI run of commit ea3a351, in which every
+other drawn block that each testbench holds is extracted too.
 
 =================================  ==================  ==================
 Figure                             Schematic           Extracted
